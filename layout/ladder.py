@@ -49,6 +49,16 @@ def label(cell, text, x1, y1, x2, y2, layer=METAL2):
     cell.shapes(layout.layer(layer[0], 25)).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
+def stub(cell, x, y_from, y_to):
+    # Metal1 riser from a resistor head to a Metal2 track, with its via
+    rect(cell, METAL1, x - 0.15, y_from, x + 0.15, y_to + (0.15 if y_to > y_from else -0.15))
+    via1_pad(cell, x, y_to, columns=1, rows=1)
+
+
+def track(cell, x1, x2, y):
+    rect(cell, METAL2, min(x1, x2) - 0.25, y - 0.25, max(x1, x2) + 0.25, y + 0.25)
+
+
 def draw_pass_device(layout):
     cell = layout.create_cell("pass_device")
     columns, pitch = 10, 4.2
@@ -117,9 +127,158 @@ def draw_pass_device(layout):
     return cell
 
 
+def draw_trim_ladder(layout):
+    cell = layout.create_cell("trim_ladder")
+    graded = [5.24, 5.14, 5.05, 4.95, 4.86, 4.77, 4.68, 4.59, 4.5, 4.41, 4.32, 4.24, 4.16, 4.07, 3.99]
+    unit_pitch, slot_pitch = 2.0, 3.6
+    graded_x0, unit_x0 = 4.6, 7.6
+    y_switch, y_graded, y_unit = 4.6, 10.6, 30.9
+    channel = {"link_r1": 26.8, "link_r2": 27.8, "r2": 28.8, "r1": 29.8}
+    top_r2, top_r1 = y_unit + 21.1, y_unit + 22.1
+    left_spine, right_spine = 1.9, 71.7
+    right = 73.8
+
+    def unit_x(position):
+        return unit_x0 + position * unit_pitch
+
+    def slot_x(slot):
+        return graded_x0 + slot * slot_pitch
+
+    def tap_x(tap):
+        return slot_x(2 + tap) + 0.5 + slot_pitch / 2
+
+    def resistor(x, y, length):
+        place(cell, "rppd", {"w": "1u", "l": "%gu" % length, "b": 0, "ps": "0.18u"}, x, y)
+
+    # place the unit row, R1 on odd and R2 on even positions, dummies at the ends
+    r1_position = {k: 31 - 2 * k for k in range(1, 16)}
+    r2_position = {k: 30 - 2 * (k - 32) for k in range(32, 48)}
+    for position in range(-1, 32):
+        resistor(unit_x(position), y_unit, 20.0)
+    bottom_head, top_head = y_unit - 0.28, y_unit + 20.28
+
+    # place the graded row: dummy, R2 end piece, R1 end piece, tap pieces, dummy
+    lengths = [14.76, 14.76, 11.08] + graded + [3.99]
+    for slot, length in enumerate(lengths):
+        resistor(slot_x(slot), y_graded, length)
+
+    def graded_top(slot):
+        return y_graded + lengths[slot] + 0.28
+
+    # chain R1 through the channel and the top tracks
+    for k in range(1, 15):
+        a, b = unit_x(r1_position[k]) + 0.5, unit_x(r1_position[k + 1]) + 0.5
+        if k % 2:
+            stub(cell, a, bottom_head, channel["r1"])
+            stub(cell, b, bottom_head, channel["r1"])
+            track(cell, a, b, channel["r1"])
+        else:
+            stub(cell, a, top_head, top_r1)
+            stub(cell, b, top_head, top_r1)
+            track(cell, a, b, top_r1)
+
+    # chain R2 the same way
+    for k in range(32, 47):
+        a, b = unit_x(r2_position[k]) + 0.5, unit_x(r2_position[k + 1]) + 0.5
+        if k % 2:
+            stub(cell, a, bottom_head, channel["r2"])
+            stub(cell, b, bottom_head, channel["r2"])
+            track(cell, a, b, channel["r2"])
+        else:
+            stub(cell, a, top_head, top_r2)
+            stub(cell, b, top_head, top_r2)
+            track(cell, a, b, top_r2)
+
+    # link the unit row to the graded row
+    links = [(r1_position[15], 2, "link_r1"), (r2_position[47], 1, "link_r2"), (r2_position[32], 17, "link_r2")]
+    for position, slot, name in links:
+        a, b = unit_x(position) + 0.5, slot_x(slot) + 0.5
+        stub(cell, a, bottom_head, channel[name])
+        stub(cell, b, graded_top(slot), channel[name])
+        track(cell, a, b, channel[name])
+
+    # join the tap pieces, even taps below and odd taps above
+    for tap in range(15):
+        a, b = slot_x(2 + tap), slot_x(3 + tap)
+        if tap % 2:
+            low = y_graded + min(lengths[2 + tap], lengths[3 + tap]) + 0.13
+            high = y_graded + max(lengths[2 + tap], lengths[3 + tap]) + 0.43
+            rect(cell, METAL1, a + 0.02, low, b + 0.98, high)
+        else:
+            rect(cell, METAL1, a + 0.02, y_graded - 0.43, b + 0.98, y_graded - 0.13)
+    rect(cell, METAL1, slot_x(17) + 0.02, graded_top(17) - 0.15, tap_x(15) + 0.15, graded_top(17) + 0.15)
+
+    # tie the R2 end and the dummies to vss
+    rect(cell, METAL1, left_spine - 0.3, y_graded - 0.43, slot_x(1) + 0.98, y_graded - 0.13)
+    rect(cell, METAL1, left_spine - 0.3, graded_top(0) - 0.15, slot_x(0) + 0.98, graded_top(0) + 0.15)
+    rect(cell, METAL1, slot_x(18) + 0.02, y_graded - 0.43, right_spine + 0.3, y_graded - 0.13)
+    rect(cell, METAL1, slot_x(18) + 0.02, graded_top(18) - 0.15, right_spine + 0.3, graded_top(18) + 0.15)
+    for y in (bottom_head, top_head):
+        rect(cell, METAL1, left_spine - 0.3, y - 0.15, unit_x(-1) + 0.98, y + 0.15)
+        rect(cell, METAL1, unit_x(31) + 0.02, y - 0.15, right_spine + 0.3, y + 0.15)
+    for x in (left_spine, right_spine):
+        rect(cell, METAL1, x - 0.3, 0.0, x + 0.3, top_head + 0.15)
+
+    # place the switch pairs under their taps
+    for tap in range(16):
+        x = tap_x(tap)
+        place(cell, "nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, x - 1.5, y_switch)
+        place(cell, "nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, x + 0.37, y_switch)
+
+        # bring the tap down to both switches
+        top = y_graded - 0.28 if tap % 2 == 0 else y_graded + lengths[2 + tap] + 0.28
+        rect(cell, METAL1, x - 0.15, y_switch + 0.5, x + 0.15, top)
+        rect(cell, METAL1, x - 0.65, y_switch + 0.5, x + 0.65, y_switch + 0.8)
+
+        # widen the sense and force strips and drop their vias
+        rect(cell, METAL1, x - 1.48, y_switch, x - 1.22, y_switch + 2.0)
+        rect(cell, METAL1, x + 1.22, y_switch, x + 1.48, y_switch + 4.0)
+        via1_column(cell, x - 1.35, y_switch + 0.2, y_switch + 1.8)
+        via1_column(cell, x + 1.35, y_switch + 2.6, y_switch + 3.8)
+
+        # join the gates and take them to the pad
+        rect(cell, GATPOLY, x - 1.16, y_switch - 0.58, x + 1.16, y_switch - 0.18)
+        rect(cell, CONT, x - 0.08, y_switch - 0.46, x + 0.08, y_switch - 0.30)
+        rect(cell, METAL1, x - 0.2, y_switch - 1.3, x + 0.2, y_switch - 0.23)
+        via1_pad(cell, x, y_switch - 1.0, columns=1, rows=1)
+        rect(cell, METAL2, x - 0.2, 1.0, x + 0.2, y_switch - 0.85)
+        label(cell, "tap_on_%d" % tap, x - 0.6, 0.0, x + 0.6, 1.2)
+    rect(cell, THICKGATEOX, tap_x(0) - 1.8, y_switch - 0.6, tap_x(15) + 1.8, y_switch + 4.6)
+
+    # run the sense and force lines
+    rect(cell, METAL2, 0.0, y_switch + 0.1, tap_x(15) - 1.1, y_switch + 1.9)
+    rect(cell, METAL2, tap_x(0) + 1.1, y_switch + 2.5, right, y_switch + 3.9)
+
+    # tie the substrate under the switches
+    place(cell, "ptap1", {"w": "%gu" % (right_spine - left_spine), "l": "1u"}, left_spine, 1.8)
+    rect(cell, METAL1, left_spine - 0.3, 1.83, right_spine + 0.3, 2.77)
+
+    # place the feed-forward capacitor over the unit row
+    place(cell, "cmim", {"w": "32u", "l": "32u"}, 6.0, 22.0)
+    rect(cell, METAL2, 2.8, y_switch + 0.1, 3.6, 40.4)
+    place(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, 3.2, 40.0)
+    rect(cell, METAL5, 2.7, 39.2, 6.0, 40.8)
+
+    # take vout to the pad and the top plate
+    vout_x = unit_x(r1_position[1]) + 0.5
+    stub(cell, vout_x, top_head, 55.0)
+    place(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                              "vt1_columns": 1, "vt1_rows": 1}, vout_x - 2.5, 54.75)
+    rect(cell, METAL2, vout_x - 2.85, 54.45, vout_x, 55.05)
+    rect(cell, TOPMETAL1, 36.0, 53.0, vout_x - 1.68, 55.57)
+
+    # label the ports
+    label(cell, "vout", vout_x - 0.6, 54.4, vout_x + 0.6, 55.6)
+    label(cell, "sense", 0.0, y_switch + 0.1, 1.2, y_switch + 1.9)
+    label(cell, "force", right - 1.2, y_switch + 2.5, right, y_switch + 3.9)
+    via1_pad(cell, left_spine, 0.6)
+    label(cell, "vss", left_spine - 0.6, 0.0, left_spine + 0.6, 1.2)
+    return cell
+
+
 if __name__ == "__main__":
     os.makedirs("build/gds", exist_ok=True)
-    for draw in (draw_pass_device,):
+    for draw in (draw_pass_device, draw_trim_ladder):
         layout = pya.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
