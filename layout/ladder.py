@@ -8,7 +8,7 @@ sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/so
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-ACTIV, GATPOLY, CONT, METAL1, METAL2, VIA1 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0)
+GATPOLY, CONT, METAL1, METAL2, VIA1 = (5, 0), (6, 0), (8, 0), (10, 0), (19, 0)
 NWELL, THICKGATEOX, METAL5, TOPMETAL1 = (31, 0), (44, 0), (67, 0), (126, 0)
 
 
@@ -20,7 +20,7 @@ def rect(cell, layer, x1, y1, x2, y2):
 def place(cell, name, params, x, y, mirror=False):
     layout = cell.layout()
     device = layout.create_cell(name, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(mirror and pya.DTrans.M0 or pya.DTrans.R0, x, y)))
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, x, y)))
 
 
 def via1_column(cell, x, y1, y2):
@@ -254,21 +254,26 @@ def draw_trim_ladder(layout):
     rect(cell, METAL1, left_spine - 0.3, 1.83, right_spine + 0.3, 2.77)
 
     # place the feed-forward capacitor over the unit row
-    place(cell, "cmim", {"w": "32u", "l": "32u"}, 6.0, 22.0)
-    rect(cell, METAL2, 2.8, y_switch + 0.1, 3.6, 40.4)
-    place(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, 3.2, 40.0)
-    rect(cell, METAL5, 2.7, 39.2, 6.0, 40.8)
+    # It is centred on the row so that it covers R1 and R2 units alike.
+    cap_x, cap_y = (unit_x(-1) + unit_x(31) + 1.0) / 2 - 16.0, 22.0
+    place(cell, "cmim", {"w": "32u", "l": "32u"}, cap_x, cap_y)
+
+    # bring sense to the bottom plate
+    rect(cell, METAL2, 2.8, y_switch + 0.1, 3.6, cap_y + 0.6)
+    rect(cell, METAL2, 2.8, cap_y - 0.2, cap_x - 0.6, cap_y + 0.6)
+    place(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, cap_x - 1.0, cap_y + 0.2)
+    rect(cell, METAL5, cap_x - 1.35, cap_y - 0.2, cap_x, cap_y + 0.6)
 
     # take vout to the pad and the top plate
-    vout_x = unit_x(r1_position[1]) + 0.5
-    stub(cell, vout_x, top_head, 55.0)
+    vout_x, vout_y = unit_x(r1_position[1]) + 0.5, top_r1 + 2.0
+    stub(cell, vout_x, top_head, vout_y)
     place(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
-                              "vt1_columns": 1, "vt1_rows": 1}, vout_x - 2.5, 54.75)
-    rect(cell, METAL2, vout_x - 2.85, 54.45, vout_x, 55.05)
-    rect(cell, TOPMETAL1, 36.0, 53.0, vout_x - 1.68, 55.57)
+                              "vt1_columns": 1, "vt1_rows": 1}, cap_x + 33.5, vout_y - 0.25)
+    rect(cell, METAL2, cap_x + 33.15, vout_y - 0.55, vout_x, vout_y + 0.05)
+    rect(cell, TOPMETAL1, cap_x + 30.0, cap_y + 31.0, cap_x + 34.32, vout_y + 0.57)
 
     # label the ports
-    label(cell, "vout", vout_x - 0.6, 54.4, vout_x + 0.6, 55.6)
+    label(cell, "vout", vout_x - 0.6, vout_y - 0.6, vout_x + 0.6, vout_y + 0.6)
     label(cell, "sense", 0.0, y_switch + 0.1, 1.2, y_switch + 1.9)
     label(cell, "force", right - 1.2, y_switch + 2.5, right, y_switch + 3.9)
     via1_pad(cell, left_spine, 0.6)
