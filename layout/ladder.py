@@ -131,21 +131,26 @@ def draw_trim_ladder(layout):
     cell = layout.create_cell("trim_ladder")
     graded = [5.24, 5.14, 5.05, 4.95, 4.86, 4.77, 4.68, 4.59, 4.5, 4.41, 4.32, 4.24, 4.16, 4.07, 3.99]
     unit_pitch, slot_pitch = 2.0, 3.6
-    graded_x0, unit_x0 = 4.6, 7.6
-    y_switch, y_graded, y_unit = 4.6, 10.6, 30.9
-    channel = {"link_r1": 26.8, "link_r2": 27.8, "r2": 28.8, "r1": 29.8}
+    unit_x0, tap_piece_x0 = 6.6, 14.4
+    y_switch, y_long, y_graded, y_unit = 4.6, 3.8, 10.6, 24.0
+    channel = {"link_r1": 19.9, "link_r2": 20.9, "r2": 21.9, "r1": 22.9}
     top_r2, top_r1 = y_unit + 21.1, y_unit + 22.1
-    left_spine, right_spine = 1.9, 71.7
-    right = 73.8
+    left_spine, right_spine = 1.9, 70.7
+    right = 72.8
 
     def unit_x(position):
         return unit_x0 + position * unit_pitch
 
     def slot_x(slot):
-        return graded_x0 + slot * slot_pitch
+        if slot < 3:
+            return unit_x(slot - 1)
+        return tap_piece_x0 + (slot - 3) * slot_pitch
+
+    def slot_bottom(slot):
+        return y_long if slot < 3 else y_graded
 
     def tap_x(tap):
-        return slot_x(2 + tap) + 0.5 + slot_pitch / 2
+        return slot_x(3 + tap) - 1.3
 
     def resistor(x, y, length):
         place(cell, "rppd", {"w": "1u", "l": "%gu" % length, "b": 0, "ps": "0.18u"}, x, y)
@@ -158,12 +163,14 @@ def draw_trim_ladder(layout):
     bottom_head, top_head = y_unit - 0.28, y_unit + 20.28
 
     # place the graded row: dummy, R2 end piece, R1 end piece, tap pieces, dummy
+    # The three long pieces stand lower, beside the switches, and sit under the first unit
+    # columns so that their links to the unit row run straight up.
     lengths = [14.76, 14.76, 11.08] + graded + [3.99]
     for slot, length in enumerate(lengths):
-        resistor(slot_x(slot), y_graded, length)
+        resistor(slot_x(slot), slot_bottom(slot), length)
 
     def graded_top(slot):
-        return y_graded + lengths[slot] + 0.28
+        return slot_bottom(slot) + lengths[slot] + 0.28
 
     # chain R1 through the channel and the top tracks
     for k in range(1, 15):
@@ -205,11 +212,13 @@ def draw_trim_ladder(layout):
             high = y_graded + max(lengths[2 + tap], lengths[3 + tap]) + 0.43
             rect(cell, METAL1, a + 0.02, low, b + 0.98, high)
         else:
-            rect(cell, METAL1, a + 0.02, y_graded - 0.43, b + 0.98, y_graded - 0.13)
+            rect(cell, METAL1, a + 0.02 if tap else a + 1.75, y_graded - 0.43, b + 0.98, y_graded - 0.13)
+    rect(cell, METAL1, slot_x(2) + 0.02, y_long - 0.43, slot_x(2) + 2.05, y_long - 0.13)
+    rect(cell, METAL1, slot_x(2) + 1.75, y_long - 0.43, slot_x(2) + 2.05, y_graded - 0.13)
     rect(cell, METAL1, slot_x(17) + 0.02, graded_top(17) - 0.15, tap_x(15) + 0.15, graded_top(17) + 0.15)
 
     # tie the R2 end and the dummies to vss
-    rect(cell, METAL1, left_spine - 0.3, y_graded - 0.43, slot_x(1) + 0.98, y_graded - 0.13)
+    rect(cell, METAL1, left_spine - 0.3, y_long - 0.43, slot_x(1) + 0.98, y_long - 0.13)
     rect(cell, METAL1, left_spine - 0.3, graded_top(0) - 0.15, slot_x(0) + 0.98, graded_top(0) + 0.15)
     rect(cell, METAL1, slot_x(18) + 0.02, y_graded - 0.43, right_spine + 0.3, y_graded - 0.13)
     rect(cell, METAL1, slot_x(18) + 0.02, graded_top(18) - 0.15, right_spine + 0.3, graded_top(18) + 0.15)
@@ -255,7 +264,7 @@ def draw_trim_ladder(layout):
 
     # place the feed-forward capacitor over the unit row
     # It is centred on the row so that it covers R1 and R2 units alike.
-    cap_x, cap_y = (unit_x(-1) + unit_x(31) + 1.0) / 2 - 16.0, 22.0
+    cap_x, cap_y = (unit_x(-1) + unit_x(31) + 1.0) / 2 - 16.0, y_graded + 6.4
     place(cell, "cmim", {"w": "32u", "l": "32u"}, cap_x, cap_y)
 
     # bring sense to the bottom plate
@@ -265,12 +274,12 @@ def draw_trim_ladder(layout):
     rect(cell, METAL5, cap_x - 1.35, cap_y - 0.2, cap_x, cap_y + 0.6)
 
     # take vout to the pad and the top plate
-    vout_x, vout_y = unit_x(r1_position[1]) + 0.5, top_r1 + 2.0
+    vout_x, vout_y = unit_x(r1_position[1]) + 0.5, top_r1 + 2.9
     stub(cell, vout_x, top_head, vout_y)
     place(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
                               "vt1_columns": 1, "vt1_rows": 1}, cap_x + 33.5, vout_y - 0.25)
     rect(cell, METAL2, cap_x + 33.15, vout_y - 0.55, vout_x, vout_y + 0.05)
-    rect(cell, TOPMETAL1, cap_x + 30.0, cap_y + 31.0, cap_x + 34.32, vout_y + 0.57)
+    rect(cell, TOPMETAL1, cap_x + 30.0, cap_y + 30.0, cap_x + 34.32, vout_y + 0.57)
 
     # label the ports
     label(cell, "vout", vout_x - 0.6, vout_y - 0.6, vout_x + 0.6, vout_y + 0.6)
