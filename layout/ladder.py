@@ -162,12 +162,14 @@ def draw_trim_ladder(layout):
         resistor(unit_x(position), y_unit, 20.0)
     bottom_head, top_head = y_unit - 0.28, y_unit + 20.28
 
-    # place the graded row: dummy, R2 end piece, R1 end piece, tap pieces, dummy
+    # place the graded row: dummy, R2 end piece, R1 end piece, then dummy, tap pieces, dummy
     # The three long pieces stand lower, beside the switches, and sit under the first unit
     # columns so that their links to the unit row run straight up.
     lengths = [14.76, 14.76, 11.08] + graded + [3.99]
     for slot, length in enumerate(lengths):
         resistor(slot_x(slot), slot_bottom(slot), length)
+    dummy_x = slot_x(3) - slot_pitch
+    resistor(dummy_x, y_graded, graded[0])
 
     def graded_top(slot):
         return slot_bottom(slot) + lengths[slot] + 0.28
@@ -212,12 +214,19 @@ def draw_trim_ladder(layout):
             high = y_graded + max(lengths[2 + tap], lengths[3 + tap]) + 0.43
             rect(cell, METAL1, a + 0.02, low, b + 0.98, high)
         else:
-            rect(cell, METAL1, a + 0.02 if tap else a + 1.75, y_graded - 0.43, b + 0.98, y_graded - 0.13)
-    rect(cell, METAL1, slot_x(2) + 0.02, y_long - 0.43, slot_x(2) + 2.05, y_long - 0.13)
-    rect(cell, METAL1, slot_x(2) + 1.75, y_long - 0.43, slot_x(2) + 2.05, y_graded - 0.13)
+            rect(cell, METAL1, a + 0.02 if tap else tap_x(0) - 0.15, y_graded - 0.43, b + 0.98, y_graded - 0.13)
     rect(cell, METAL1, slot_x(17) + 0.02, graded_top(17) - 0.15, tap_x(15) + 0.15, graded_top(17) + 0.15)
 
+    # join the R1 end piece to tap 0 under the left dummy
+    rect(cell, METAL1, slot_x(2) + 0.02, y_long - 0.43, slot_x(2) + 2.05, y_long - 0.13)
+    rect(cell, METAL1, slot_x(2) + 1.75, y_long - 0.43, slot_x(2) + 2.05, y_graded - 0.9)
+    via1_pad(cell, slot_x(2) + 1.9, y_graded - 1.1, columns=1, rows=1)
+    via1_pad(cell, tap_x(0), y_graded - 1.1, columns=1, rows=1)
+    track(cell, slot_x(2) + 1.9, tap_x(0), y_graded - 1.1)
+
     # tie the R2 end and the dummies to vss
+    rect(cell, METAL1, dummy_x + 0.9, y_graded - 0.43, dummy_x + 1.2, y_graded + graded[0] + 0.43)
+    rect(cell, METAL1, dummy_x + 0.3, 1.83, dummy_x + 0.5, y_graded - 0.3)
     rect(cell, METAL1, left_spine - 0.3, y_long - 0.43, slot_x(1) + 0.98, y_long - 0.13)
     rect(cell, METAL1, left_spine - 0.3, graded_top(0) - 0.15, slot_x(0) + 0.98, graded_top(0) + 0.15)
     rect(cell, METAL1, slot_x(18) + 0.02, y_graded - 0.43, right_spine + 0.3, y_graded - 0.13)
