@@ -217,7 +217,7 @@ def draw_trim_ladder(layout):
             rect(cell, METAL1, a + 0.02 if tap else tap_x(0) - 0.15, y_graded - 0.43, b + 0.98, y_graded - 0.13)
     rect(cell, METAL1, slot_x(17) + 0.02, graded_top(17) - 0.15, tap_x(15) + 0.15, graded_top(17) + 0.15)
 
-    # join the R1 end piece to tap 0 under the left dummy
+    # join the R1 end piece to tap 0 below the left dummy
     rect(cell, METAL1, slot_x(2) + 0.02, y_long - 0.43, slot_x(2) + 2.05, y_long - 0.13)
     rect(cell, METAL1, slot_x(2) + 1.75, y_long - 0.43, slot_x(2) + 2.05, y_graded - 0.9)
     via1_pad(cell, slot_x(2) + 1.9, y_graded - 1.1, columns=1, rows=1)
