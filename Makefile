@@ -11,8 +11,12 @@ NETLISTS := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlist setup run test check clean
-all: netlist logic
+CORE_CELLS := ctat_gen ptat_source error_amp pass_device trim_ladder
+CORE_NETLISTS := $(CORE_CELLS:%=$(BUILD)/xschem/%.spice)
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all netlist setup run test check clean lvs_netlist
+all: netlist logic lvs_netlist
 
 include logic.mk
 
@@ -45,6 +49,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 clean:
 	rm -rf $(BUILD)
+
+# LVS schematic of the drawn core: the leaf netlists and rail_core's level, without wire loads
+lvs_netlist: $(BUILD)/lvs/rail_core.spice
+$(BUILD)/lvs/rail_core.spice: $(CORE_NETLISTS) spice/rail_core.spice
+	@mkdir -p $(@D)
+	cat $(CORE_NETLISTS) > $@
+	sed -e '/cparasitic/d' -e '/wire loads/d' spice/rail_core.spice >> $@
 
 # threshold slope of the hv NMOS, the design point's first input
 .PHONY: alpha

@@ -6,19 +6,26 @@ dropout at 5 mA, one supply a run
 * supply and VCO load
 .param supply=3.3
 Vsupply supply 0 {supply}
-* The VCO's current falls away below 0.3 V, so that a solve which lands with the
-* pass device off can't pull VOUT far below ground.
-Bload vout 0 i=5m*min(max(v(vout)/0.3,0),1)
+Vcurrent current 0 5m
+* VCO load through an ammeter. Its current falls away below 0.3 V, so that a
+* solve which lands with the pass device off can't pull VOUT far below ground.
+Vload vout load 0
+Bload load 0 i=v(current)*min(max(v(load)/0.3,0),1)
 
 .control
 set num_threads=1
+* operating point, which must regulate with the whole load
 op
+let op_vout = v(vout)
+let op_iload = i(vload)
+let op_iset = v(current)
+print op_vout op_iload op_iset
 let vout_at = v(vout)
-let iptat_at = @n.xdut.xcore.xptat.xmno1.nsg13_hv_nmos[ids]
+let iptat_at = @n.xdut.xopen.xcore.xptat.xmno1.nsg13_hv_nmos[ids]
 
 * saturation margin of each half of the input pair
-let sense_margin_mv = 1000*(abs(@n.xdut.xcore.xamp.xm1a.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xamp.xm1a.nsg13_hv_pmos[vdss]))
-let ctat_margin_mv = 1000*(abs(@n.xdut.xcore.xamp.xm2a.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xamp.xm2a.nsg13_hv_pmos[vdss]))
+let sense_margin_mv = 1000*(abs(@n.xdut.xopen.xcore.xamp.xm1a.nsg13_hv_pmos[vds]) - abs(@n.xdut.xopen.xcore.xamp.xm1a.nsg13_hv_pmos[vdss]))
+let ctat_margin_mv = 1000*(abs(@n.xdut.xopen.xcore.xamp.xm2a.nsg13_hv_pmos[vds]) - abs(@n.xdut.xopen.xcore.xamp.xm2a.nsg13_hv_pmos[vdss]))
 print vout_at iptat_at sense_margin_mv ctat_margin_mv
 .endc
 .end

@@ -62,7 +62,7 @@ def run_stepped(path, deck):
 
 
 def seed(circuit, folder, name="poweron"):
-    """Write .nodeset lines for every node, taken at the end of a slow power-up of circuit.
+    """(.nodeset file, vout) for every node, taken at the end of a slow power-up of circuit.
 
     The whole IP's DC solve fails often, because its start-up paths make source
     stepping leave the working branch. A transient from a dead supply follows
@@ -111,5 +111,5 @@ def seed(circuit, folder, name="poweron"):
     print(f"power-up seed: vout {vout:.4f} V after {SETTLE * 1e6:g} us", flush=True)
     path = folder / f"{name}.nodeset.spice"
     path.write_text("* seed from the power-up transient\n" + "\n".join(lines) + "\n")
-    return path
+    return path, vout
 

@@ -5,12 +5,20 @@ supply rejection at 5 mA
 
 * rippled supply and VCO load
 Vsupply supply 0 dc {vdd} ac 1
-* The VCO's current falls away below 0.3 V, so that a solve which lands with the
-* pass device off can't pull VOUT far below ground.
-Bload vout 0 i=5m*min(max(v(vout)/0.3,0),1)
+Vcurrent current 0 5m
+* VCO load through an ammeter. Its current falls away below 0.3 V, so that a
+* solve which lands with the pass device off can't pull VOUT far below ground.
+Vload vout load 0
+Bload load 0 i=v(current)*min(max(v(load)/0.3,0),1)
 
 .control
 set num_threads=1
+* operating point, which must regulate with the whole load
+op
+let op_vout = v(vout)
+let op_iload = i(vload)
+let op_iset = v(current)
+print op_vout op_iload op_iset
 ac dec 20 1k 10meg
 meas ac ripple_db find vdb(vout) at=100e3
 let psrr_db = -ripple_db

@@ -21,12 +21,16 @@ POWER_UP = 100e-6
 DWELL = 20e-6
 SETTLED = 0.1e-3
 
+# trim pin edges while the part runs
+TRIM_EDGE = 10e-9
+
 # supply and load stepping in the held transients
 SUPPLY_EDGE = 10e-6
 SUPPLY_DWELL = 40e-6
 LOAD_EDGE = 2e-6
 
 POINT = re.compile(r"^point (\d+) (\S+) (\S+)$", re.M)
+TRIM_PIN = re.compile(r"(?m)^Vtrim(\d) trim\d 0 .*$")
 
 SimulationFailed = poweron.SimulationFailed
 environment = poweron.environment
@@ -97,6 +101,41 @@ def outputs(codes, vdd, temp, name, load=TRIM_LOAD):
     path = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
     values, drift = settled_values(poweron.run_stepped(path, deck), len(codes), path)
     print(f"{name}: codes {', '.join(map(str, codes))}, largest change over the last 5 us {drift * 1e3:.3f} mV", flush=True)
+    return dict(zip(codes, values))
+
+
+def stepped(codes, vdd, temp, name, load=TRIM_LOAD):
+    """{code: vout} for the codes applied one after another while the part runs.
+
+    The first code is on the pins before the supply comes up. Each later code
+    is driven onto the pins as a tester does, through the pins' 1 kohm, and
+    its output is read at the end of its dwell.
+    """
+    ends = [POWER_UP + index * DWELL for index in range(len(codes))]
+    pins = {}
+    for bit in range(4):
+        levels = [(code >> bit) & 1 for code in codes]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(codes)):
+            if levels[index] != levels[index - 1]:
+                points += [(ends[index - 1], levels[index - 1]), (ends[index - 1] + TRIM_EDGE, levels[index])]
+        pins[bit] = "pwl(" + " ".join(f"{time:.9g} {{dvdd*{level}}}" for time, level in points) + ")"
+    text = TRIM_PIN.sub(lambda match: f"Vtrim{match[1]} trim{match[1]} 0 {pins[int(match[1])]}",
+                        circuit(f"dc {vdd} pwl(0 0 20u {vdd})", load))
+    if len(TRIM_PIN.findall(text)) != 4:
+        raise SimulationFailed("the bench fixture does not have the four trim pin sources")
+
+    def deck(step):
+        lines = [f"* trim codes stepped at {temp} C and {vdd} V", text, ".control", "set num_threads=1",
+                 "reset", f"set temp = {temp}", f"tran {step:g} {ends[-1]:.9g}"]
+        for index, end in enumerate(ends):
+            lines += readings(index, end)
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+    path = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
+    values, drift = settled_values(poweron.run_stepped(path, deck), len(codes), path)
+    print(f"{name}: codes {', '.join(map(str, codes))} stepped, largest change over the last 5 us {drift * 1e3:.3f} mV",
+          flush=True)
     return dict(zip(codes, values))
 
 

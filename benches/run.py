@@ -6,6 +6,10 @@ from pathlib import Path
 
 import poweron
 
+sys.path.insert(0, str(poweron.ROOT))
+from measure import MeasurementError  # noqa: E402
+from measure.operating import regulated  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
 
@@ -44,11 +48,13 @@ def simulate(folder, deck, title, circuit, control, extra=""):
     netlist = f".include {poweron.environment('SIGNOFF_NETLIST')}"
     header = f".include {poweron.environment('SIGNOFF_HEADER')}"
     body = "\n".join([netlist, circuit, header, extra])
-    seed = poweron.seed(body, folder)
+    seed, powered_up = poweron.seed(body, folder)
 
     run = folder / deck.name
     run.write_text("\n".join([f"* {title}", body, f".include {seed}", control, ".end"]) + "\n")
     log = poweron.run(run)
+    vout, current = regulated(log, powered_up)
+    print(f"operating point: vout {vout:.5f} V, load {current * 1e3:.4f} mA, regulating", flush=True)
     for name, value in FIGURE.findall(log):
         print(f"{name} = {value}")
 
@@ -78,7 +84,6 @@ def main():
         simulate(folder, deck, title, circuit, control)
 
     if args.post:
-        sys.path.insert(0, str(poweron.ROOT))
         from measure import post
         post.BENCHES[args.post](folder)
 
@@ -86,6 +91,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (poweron.SimulationFailed, ValueError, OSError) as error:
+    except (poweron.SimulationFailed, MeasurementError, ValueError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,9 +6,12 @@ start-up from a 10 us supply ramp, then a dip to 1.0 V
 * The dc value is the supply that the expected operating point is solved at. The
 * transient starts from the pwl's 0 V, so the circuit must start by itself.
 .param case=0
-.param cext={1e-15 + case*100e-12} rload={1e9 - case*(1e9 - 240)}
+.param cext={1e-15 + case*100e-12} iload={case*5m}
 Vsupply supply 0 dc {vdd} pwl(0 0 5u 0 15u {vdd} 200u {vdd} 210u 1.0 230u 1.0 240u {vdd} 420u {vdd})
-Rload vout 0 {rload}
+Vcurrent current 0 {iload}
+* VCO load through an ammeter, its current falling away below 0.3 V
+Vload vout load 0
+Bload load 0 i=v(current)*min(max(v(load)/0.3,0),1)
 Cext vout 0 {cext}
 
 .control
@@ -18,8 +21,13 @@ set wr_vecnames
 alterparam reset_level=0
 reset
 
-* expected output from the seeded operating point at this case's load
+* expected output from the seeded operating point at this case's load, which
+* must regulate with the whole load
 op
+let op_vout = v(vout)
+let op_iload = i(vload)
+let op_iset = v(current)
+print op_vout op_iload op_iset
 let expected = v(vout)
 print expected
 echo "$&expected" > startup_expected.txt

@@ -132,3 +132,75 @@ Second review
      - rail_core has two ports, vout (pass device) and fb (ladder top, CTAT supply and
        feed-forward capacitor). cuneo_rail joins them through the loop probe.
      - loop and loop_schematic.
+
+Review of the first transistor cut
+----------------------------------
+
+The landed circuit was read as a designer reads netlists, and run as a user would in
+cases that the benches did not hold. Each case below was reproduced or recomputed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Code 8 at tt, VDD stepped from 1.8 to 3.6 V in 10 us while the output
+       regulates: VOUT fell to about 0 V at 0.1 mA and undershot by 108 mV at 5 mA,
+       and the step down undershot by 105 mV at 0.1 mA. The rate timer (MK into CKN)
+       let MPU pull the gate up with about 19 uA against the 1 to 2 uA that the
+       amplifier pulls down at light load.
+     - high
+     - Every start-up and hold-off circuit acts at power-on only, and the push-pull
+       stage moves the gate with the supply.
+     - line_step at every corner: 1.6 to 3.6 V and back with 10 us edges, 0.5 V in
+       1 us at mid-range, 0.1 and 5 mA, 0 and 100 pF (rows line_step_deviation and
+       line_step_settle).
+   * - RV2
+     - startup_overshoot missed: 22.0 % on the recovery from the VDD dip at tt, and
+       11.6 % on the first ramp at ff_hot with 5 mA and 100 pF.
+     - high
+     - A continuous action limits the overshoot instead of an on-off detector.
+     - startup at every corner, first ramp and dip, at 0 and 5 mA with 0 and
+       100 pF.
+   * - RV3
+     - Two ideal sources, the loop probe, stood in the product netlist between the
+       pass device and the feedback input, and the join of vout and fb lay outside
+       the drawn core.
+     - medium
+     - cuneo_rail_open keeps vout and fb apart, and cuneo_rail joins them as one net.
+       Only the loop benches instantiate cuneo_rail_open, with the probe between the
+       two. The pins are adjacent at the core's output edge.
+     - loop and loop_schematic; spice/cuneo_rail.spice holds no source.
+   * - RV4
+     - psrr, noise, iq and loop read figures from an operating point that nothing
+       checked, so a solve with VOUT near 0 V and the VCO load fallen away passed.
+     - medium
+     - Every bench that reads an operating point prints its VOUT and load current and
+       fails unless VOUT lies within 1 % of the output at the end of its own
+       power-up, with the load's whole current flowing (``measure/operating.py``).
+     - psrr, noise, iq, loop, loop_schematic, load_step, dropout and startup at every
+       corner where they run; tests/test_measure_operating.py.
+   * - RV5
+     - vout_low missed: 1.1691 V at tt and 1.1647 V at ss_cold (mean - 3 sigma).
+     - medium
+     - Recorded attempts in the design notes.
+     - trimmed at every corner with 20 samples.
+   * - RV6
+     - The noise bench ranked devices by ngspice's per-instance totals, which are
+       wrong for the kit's compiled devices (MPM2 read 5,262 uV against a 160 uV
+       total at tt).
+     - low
+     - Each device is ranked by the root-sum-square of its own sources, and the
+       bench fails unless the devices add up to the total within 1 %.
+     - noise at tt; tests/test_measure_post.py.
+   * - RV7
+     - A code change while the part runs was never simulated. At ss_cold a code step
+       from 2 to 3 at 2.5 mA stopped 4 ns into its edge (timestep too small at vdd).
+     - medium
+     - See the design notes for the cause and its fix.
+     - trim at every corner, stepping the code while the part runs.

@@ -86,27 +86,65 @@ def startup(place):
 def loop(place):
     for capacitance in LOOP_CAPACITANCES:
         for code in LOOP_CODES:
-            voltage = read_wrdata(place / f"code_{code}" / f"loop_{capacitance}_voltage.txt", ["v(vout)", "v(xdut.fb)"])
-            current = read_wrdata(place / f"code_{code}" / f"loop_{capacitance}_current.txt", ["i(v.xdut.vloop)"])
+            voltage = read_wrdata(place / f"code_{code}" / f"loop_{capacitance}_voltage.txt", ["v(vout)", "v(fb)"])
+            current = read_wrdata(place / f"code_{code}" / f"loop_{capacitance}_current.txt", ["i(vloop)"])
             if not np.array_equal(voltage["frequency"], current["frequency"]):
                 raise MeasurementError("the two injection runs have different frequencies")
-            gain = middlebrook_loop_gain(voltage["v(vout)"], voltage["v(xdut.fb)"], current["i(v.xdut.vloop)"])
+            gain = middlebrook_loop_gain(voltage["v(vout)"], voltage["v(fb)"], current["i(vloop)"])
             found = crossover(voltage["frequency"], gain)
             print(f"code {code}, external {capacitance}F: unity gain at {found.frequency_hz / 1e3:.1f} kHz")
             print(f"pm_deg = {found.phase_margin_deg:.3f}")
 
 
+def noise_by_device(path):
+    """(total, [(rms, device), ...] largest first) from ngspice's 'print all' of a noise2 plot.
+
+    ngspice's own per-instance totals are wrong for the kit's compiled devices,
+    so each device is the root-sum-square of its own sources, and the devices
+    must add up to the total within 1 %.
+    """
+    entries, total = {}, None
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable value in {line!r}") from None
+        if match[1] is None:
+            total = value
+        else:
+            entries.setdefault(match[1], []).append(value)
+    if total is None or not entries:
+        raise MeasurementError(f"{path} holds no output noise total or no device sources")
+
+    # a device is a name that other names extend with _SOURCE
+    names = sorted(entries)
+    devices = {name for index, name in enumerate(names)
+               if index + 1 < len(names) and names[index + 1].startswith(name + "_")}
+    squares = {}
+    for name, values in entries.items():
+        if name in devices:
+            continue
+        owner = name
+        while "_" in owner and owner not in devices:
+            owner = owner.rsplit("_", 1)[0]
+        if owner not in devices:
+            raise MeasurementError(f"{path}: noise source {name} belongs to no device")
+        squares[owner] = squares.get(owner, 0.0) + sum(value * value for value in values)
+
+    summed = np.sqrt(sum(squares.values()))
+    if abs(summed - total) > 0.01 * total:
+        raise MeasurementError(f"{path}: the devices add up to {summed:.4g} V against a total of {total:.4g} V")
+    ranking = sorted(((np.sqrt(square), owner) for owner, square in squares.items()), reverse=True)
+    return total, ranking
+
+
 def noise(place):
-    path = place / "noise_contributions.txt"
-    contributions = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$", line)
-        if match and not re.search(r"_(1overf|thermal|shot|flicker|id|rs|rd|rg|rbulk)\w*$", match[1]):
-            contributions[match[1]] = float(match[2])
-    if not contributions:
-        raise MeasurementError(f"{path} lists no device contributions")
-    print("largest contributions:")
-    for name, value in sorted(contributions.items(), key=lambda item: -item[1])[:8]:
+    total, ranking = noise_by_device(place / "noise_contributions.txt")
+    print(f"largest devices by their own sources (root-sum-square, all {len(ranking)} add up to {1e6 * total:.2f} uVrms):")
+    for value, name in ranking[:8]:
         print(f"  {name}: {1e6 * value:.2f} uVrms")
 
 

@@ -2,17 +2,19 @@
 
 .include rail_core.spice
 
+* the product: the pass device's drain and the feedback input on one net
 .subckt cuneo_rail vdd dvdd vss vout trim_3 trim_2 trim_1 trim_0 rst_n
+Xopen vdd dvdd vss vout vout trim_3 trim_2 trim_1 trim_0 rst_n cuneo_rail_open
+.ends cuneo_rail
+
+* The whole IP with vout and fb apart. Only the loop benches use it, with a
+* probe between the two; they join at the core's output edge.
+.subckt cuneo_rail_open vdd dvdd vss vout fb trim_3 trim_2 trim_1 trim_0 rst_n
 
 * drawn core
 Xcore vdd vss vout fb
 + tap_on_0 tap_on_1 tap_on_2 tap_on_3 tap_on_4 tap_on_5 tap_on_6 tap_on_7 tap_on_8 tap_on_9 tap_on_10 tap_on_11 tap_on_12 tap_on_13 tap_on_14 tap_on_15 
 + rail_core
-
-* Loop-gain probe point. Both sources are zero, so vout and fb are one net in use.
-* The loop benches inject through them in AC only, the current into fb.
-Vloop vout fb dc 0 ac 0
-Iloop vss fb dc 0 ac 0
 
 * trim logic
 Xdecoder trim_0 trim_1 trim_2 trim_3 rst_n
@@ -80,4 +82,4 @@ XCw_trim1 trim_1 vss cparasitic c=30f
 XCw_trim2 trim_2 vss cparasitic c=30f
 XCw_trim3 trim_3 vss cparasitic c=30f
 XCw_rst rst_n vss cparasitic c=30f
-.ends cuneo_rail
+.ends cuneo_rail_open

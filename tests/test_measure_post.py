@@ -1,5 +1,7 @@
 """Bench figures from deck output files."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -89,3 +91,48 @@ def test_dropout_needs_both_runs(tmp_path):
     write_dropout(tmp_path, "3.3", 1.2, 5e-6)
     with pytest.raises(FileNotFoundError):
         post.dropout(tmp_path)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_noise_ranks_devices_by_their_own_sources():
+    print("checking the ranking against sources that add up to 44.45 uV")
+    total, ranking = post.noise_by_device(CASES / "noise_contributions.txt")
+    assert total == pytest.approx(44.452e-6, rel=1e-5)
+    assert [name for _, name in ranking] == ["n.x1.xm1.nsg13_hv_pmos", "n.x1.xr1.nr1", "n.x1.xr11.nr1"]
+    assert [value for value, _ in ranking] == pytest.approx([38.4187e-6, 20e-6, 10e-6], rel=1e-4)
+
+
+def test_noise_ranking_follows_the_values_in_either_order(tmp_path):
+    print("checking the ranking with the resistor's sources made the largest")
+    text = (CASES / "noise_contributions.txt").read_text()
+    text = text.replace("body 1/f noise = 1.6000000000e-05", "body 1/f noise = 4.6000000000e-05")
+    text = text.replace("onoise_total = 4.4452221542e-05", f"onoise_total = {np.sqrt(14.76e-10 + 1.2e-5**2 + 4.6e-5**2 + 1e-10):.10e}")
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    _, ranking = post.noise_by_device(path)
+    assert ranking[0][1] == "n.x1.xr1.nr1"
+    assert ranking[1][1] == "n.x1.xm1.nsg13_hv_pmos"
+
+
+def test_noise_that_does_not_add_up_fails(tmp_path):
+    print("checking a total twice the sum of the sources")
+    text = (CASES / "noise_contributions.txt").read_text().replace("4.4452221542e-05", "8.8904443084e-05")
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match="add up"):
+        post.noise_by_device(path)
+
+
+def test_noise_missing_or_garbled_fails(tmp_path):
+    print("checking a missing file, one with no total, and one with text for a value")
+    with pytest.raises(OSError):
+        post.noise_by_device(tmp_path / "absent.txt")
+    path = tmp_path / "noise.txt"
+    path.write_text("onoise_total_n.x1.xr1.nr1_body thermal noise = 1e-5\n")
+    with pytest.raises(MeasurementError, match="no output noise total"):
+        post.noise_by_device(path)
+    path.write_text((CASES / "noise_contributions.txt").read_text().replace("= 2.4000000000e-05", "= loud"))
+    with pytest.raises(MeasurementError, match="unreadable"):
+        post.noise_by_device(path)
