@@ -15,8 +15,8 @@ CORE_CELLS := ctat_gen ptat_source error_amp pass_device trim_ladder
 CORE_NETLISTS := $(CORE_CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlist setup run test check clean lvs_netlist
-all: netlist logic lvs_netlist
+.PHONY: all netlist setup run test check clean core_netlists
+all: netlist logic core_netlists
 
 include logic.mk
 
@@ -50,8 +50,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 clean:
 	rm -rf $(BUILD)
 
-# LVS schematic of the drawn core: the leaf netlists and rail_core's level, without wire loads
-lvs_netlist: $(BUILD)/lvs/rail_core.spice
+# The core's schematic with its wire loads, under its own name as well, so
+# that a bench can simulate it while the whole IP takes the drawn core.
+# The LVS schematic has no wire loads.
+core_netlists: $(BUILD)/spice/rail_core.spice $(BUILD)/spice/rail_core_schematic.spice $(BUILD)/lvs/rail_core.spice
+$(BUILD)/spice/rail_core.spice: $(CORE_NETLISTS) spice/rail_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+$(BUILD)/spice/rail_core_schematic.spice: $(CORE_NETLISTS) spice/rail_core.spice
+	@mkdir -p $(@D)
+	cat $(CORE_NETLISTS) > $@
+	sed -e 's/^\.subckt rail_core /.subckt rail_core_schematic /' -e 's/^\.ends rail_core$$/.ends rail_core_schematic/' \
+	  spice/rail_core.spice >> $@
 $(BUILD)/lvs/rail_core.spice: $(CORE_NETLISTS) spice/rail_core.spice
 	@mkdir -p $(@D)
 	cat $(CORE_NETLISTS) > $@

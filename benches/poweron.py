@@ -18,6 +18,7 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|timestep too s
 # a singular matrix in an operating point that ngspice then finds by stepping
 RECOVERED = re.compile(r"singular matrix.*\n\s*Note: Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping")
 SUPPLY = re.compile(r"(?im)^Vsupply\s+supply\s+0\s+.*$")
+CORE = re.compile(r"(?m)^\+ rail_core\s*$")
 
 
 class SimulationFailed(RuntimeError):
@@ -29,6 +30,17 @@ def environment(name):
     if value is None:
         raise SimulationFailed(f"{name} is not set; run this bench through signoff")
     return value
+
+
+def with_core(text, core):
+    """The text with the IP's core instance taking the cell core.
+
+    The whole IP takes the drawn core, rail_core; the benches that the
+    specification judges on the schematic take rail_core_schematic.
+    """
+    if len(CORE.findall(text)) != 1:
+        raise SimulationFailed("the circuit needs exactly one instance of rail_core")
+    return CORE.sub(f"+ {core}", text)
 
 
 def run(path):

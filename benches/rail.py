@@ -32,6 +32,9 @@ LOAD_EDGE = 2e-6
 POINT = re.compile(r"^point (\d+) (\S+) (\S+)$", re.M)
 TRIM_PIN = re.compile(r"(?m)^Vtrim(\d) trim\d 0 .*$")
 
+# the cell of the IP's core: the drawn one, unless a bench is judged on the schematic
+core = "rail_core"
+
 SimulationFailed = poweron.SimulationFailed
 environment = poweron.environment
 
@@ -49,7 +52,7 @@ def circuit(supply, load=TRIM_LOAD):
     """The bench fixture with a supply, the VCO load and the corner's header."""
     return "\n".join([
         f".include {environment('SIGNOFF_NETLIST')}",
-        inline(ROOT / "benches" / "fixture.spice"),
+        poweron.with_core(inline(ROOT / "benches" / "fixture.spice"), core),
         ".option method=gear reltol=1e-4",
         "",
         "* supply, and the VCO load falling away below 0.3 V so that VOUT can't be pulled negative",

@@ -64,11 +64,12 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--each", help="NAME=V1,V2,...: one seeded run for each value of a .param")
     parser.add_argument("--post", help="measure.post figures to add")
+    parser.add_argument("--core", default="rail_core", help="the cell of the IP's core")
     args = parser.parse_args()
 
     folder = Path(poweron.environment("SIGNOFF_DIR"))
     deck = Path(args.deck).resolve()
-    title, circuit, control = split(inline(deck))
+    title, circuit, control = split(poweron.with_core(inline(deck), args.core))
     print(f"{deck.name}: {title}", flush=True)
 
     # A latch or a start-up seldom changes state in a DC solve, so every value

@@ -10,8 +10,10 @@ def main():
     sys.path.insert(0, str(rail.ROOT))
     from measure.tc import box_tc_ppm
 
+    # The specification judges the temperature coefficient on the schematic.
+    rail.core = "rail_core_schematic"
     corner = rail.corner()
-    print(f"trim search at 27 C and {corner['vdd']} V", flush=True)
+    print(f"trim search at 27 C and {corner['vdd']} V, core {rail.core}", flush=True)
     code, _ = rail.search(corner["vdd"], 27)
     print(f"chosen code {code}", flush=True)
 

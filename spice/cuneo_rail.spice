@@ -1,6 +1,6 @@
 * cuneo_rail
 
-.include rail_core.spice
+* rail_core comes from the drawn core's cell, extracted or schematic
 
 * the product: the pass device's drain and the feedback input on one net
 .subckt cuneo_rail vdd dvdd vss vout trim_3 trim_2 trim_1 trim_0 rst_n

@@ -46,3 +46,15 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 - At ss_cold every DC solve seeded from a power-up fell back to ngspice's transient operating point. That fallback ends while the amplifier's kn timer is still at 1.0 V, so VOUT read 0 V (psrr, dropout, loop, load_step, startup). The seed left the trim logic, the tap lines and the level shifters at 0 V, and at DVDD 1.08 V and -40 C Newton could not raise them. Every seed is powered up at its deck's own code, so these nodes are now seeded too, and the psrr solve at 2.5 V converges at once (1.2444 V). A singular matrix that ngspice recovers from by gmin stepping no longer fails a bench.
 - With the DVDD decoupling and the amplifier's new mirrors, the 1.6 V power-up of the dropout bench stopped at 35.2 us ("timestep too small, trouble with node dvdd"), where the amplifier's start-up mute releases near VOUT = 0.9 V. It runs through at 50 ns steps, so every power-up that stops this way is run once more at 50 ns, and the log says so. At ss_cold the trim bench's power-ups at codes 10 and 14 stopped there even at 50 ns, because the inverter node snb, which drives the mute device MPK, had only its drain capacitance and switched in one step. A 0.1 pF cap_cmim on snb (CSNB) makes the mute let go over tens of nanoseconds, and all 16 codes then run at 200 ns steps (`signoff sim signoff/cuneo_rail.toml trim --corner ss_cold`: 17.75 to 17.94 mV).
 - The startup bench solved its 5 mA operating point from the 0 mA seed, which failed at ss_cold. Each load case now has its own power-up seed (`--each case=0,1`).
+
+## Trim code changes while the part runs
+
+The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stopped 4 ns into its edge at ss_cold ("timestep too small", trouble at node vdd). The same step was run on the landed circuit from the iq bench's ss_cold run folder, at 2.5 mA, with the pins driven through their 1 kohm: with 10 ns and 1 ns edges under Gear, with 1 ns edges under the trapezoidal rule, at 200 ns largest steps, and with a 0.1 ns edge through 1 ohm. All five ran through, and the output moved from 1.1369 to 1.1548 V within 0.15 us. The stop was therefore not reproduced on the circuit as it stands, which has the pad decoupling on DVDD and the filter on the amplifier's mute node (CSNB) that the earlier stops led to. The trim bench now drives the codes from 0 to 15 in one transient while the part runs, so every corner of every CI run integrates 15 trim edges, and a stop fails the bench (`signoff sim signoff/cuneo_rail.toml trim --corner ss_cold`: 17.75 to 17.94 mV, the same figures as the power-up per code gave).
+
+## Bench operating points
+
+The psrr, noise, loop and iq benches read a figure from an operating point that nothing checked, so a solve that landed with VOUT near 0 V and the VCO load fallen away would pass. Every bench run through benches/run.py now prints VOUT and the load current at its operating point, through an ammeter in series with the VCO load, and fails unless VOUT is within 1 % of the output at the end of its own power-up and the load draws its whole current (measure/operating.py). A power-up that ends outside 1.02 to 1.38 V fails too, so a dead or stuck seed can't pass by agreeing with itself. The iq bench now starts from the same seeded operating point and averages the supply currents over the last 50 us of a 100 us transient, 51.8 uA at tt as before.
+
+## Noise ranking
+
+ngspice's per-instance totals are wrong for the kit's compiled devices (MPM2 read 5,262 uV against a 160 uV total at tt). The noise bench now ranks each device by the root-sum-square of its own sources and fails unless all devices add up to the total within 1 %. At tt they add up to 159.53 uVrms exactly, and the largest are the PTAT source's PMOS mirror MPM1 and MPM2 (80.1 and 80.0 uVrms), its sink degeneration resistors XRD1 and XRD2 (42.4 uVrms each), the pair unit MNU0 (38.9 uVrms), and R3 and the sink's other degeneration resistors (25.7 uVrms each) (`signoff sim signoff/cuneo_rail.toml noise --corner tt`). The stretch row stays open.
