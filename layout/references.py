@@ -8,6 +8,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Metal2": (10, 0), "Metal2.label": (10, 25), "Via1": (19, 0),
     "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 
 
@@ -21,6 +22,14 @@ def box(cell, layer, x1, y1, x2, y2):
 def device(cell, name, x, y, **params):
     pcell = cell.layout().create_cell(name, "SG13_dev", params)
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+
+
+def stack(cell, x, y, top):
+    """Via stack from Metal1 up to Metal5 or TopMetal1, centred at (x, y)."""
+    params = {"b_layer": "Metal1", "t_layer": top, "vn_columns": 2, "vn_rows": 2}
+    if top == "TopMetal1":
+        params.update(vt1_columns=1, vt1_rows=1)
+    device(cell, "via_stack", x, y, **params)
 
 
 def via1(cell, x, y):
@@ -74,6 +83,13 @@ class Mos:
             via1(self.cell, x, y)
         return stripes[0], stripes[-1]
 
+    def lead(self, j, y, via=True):
+        """Carry one stripe past the active area on Metal1 to y, ending on a via if asked."""
+        x = self.stripe(j)
+        box(self.cell, "Metal1", x - 0.08, min(y, self.y), x + 0.08, max(y, self.top))
+        if via:
+            via1(self.cell, x, y)
+
     def gate(self, jumper_x=None, y=None, side="bottom"):
         """Join the fingers with a poly bar, contact it on a Metal1 strip and, if asked, run a Metal1 jumper to a via at y."""
         cell = self.cell
@@ -118,9 +134,13 @@ class Resistors:
         y = self.end(side)
         box(self.cell, "Metal1", self.centre(min(i, k)) - 0.48, y - 0.13, self.centre(max(i, k)) + 0.48, y + 0.13)
 
-    def lead(self, i, side, to_y):
-        """Run a Metal1 lead from one unit's contact straight up or down to to_y."""
-        box(self.cell, "Metal1", self.centre(i) - 0.4, self.end(side), self.centre(i) + 0.4, to_y)
+    def lead(self, i, side, to_y, via=False):
+        """Run a Metal1 lead from one unit's contact straight up or down to to_y, ending on a via if asked."""
+        x = self.centre(i)
+        if via:
+            via1(self.cell, x, to_y)
+            to_y += 0.145 if to_y > self.end(side) else -0.145
+        box(self.cell, "Metal1", x - 0.4, self.end(side), x + 0.4, to_y)
 
 
 def load_kit():
@@ -187,6 +207,211 @@ def draw_ctat_gen(layout):
 
 def draw_ptat_source(layout):
     cell = layout.create_cell("ptat_source")
+    left = {"so2": 1.0, "so1": 2.2, "s1": 3.4, "s2": 4.6, "vg": 5.8, "vss": 7.0}
+    right = {"vss": 279.4, "vg": 280.6, "n2s": 281.8, "n1s": 283.0, "vgc": 284.2, "vp": 285.4, "sdet": 286.6}
+    width, height = 289.5, 138.0
+    rows = [3.0 + 24.0 * r for r in range(4)]
+    columns = [10.0 + 90.0 * c for c in range(3)]
+
+    # tie the NMOS rows
+    for y in [0.6] + [row + 21.0 for row in rows]:
+        ptap(cell, 6.6, y, 273.3)
+    for row in rows:
+        box(cell, "ThickGateOx", 9.4, row - 1.2, 278.5, row + 20.6)
+
+    # place the pair, MNU0 in the middle of its eight
+    for r, row in enumerate(rows[1:]):
+        for c, x in enumerate(columns):
+            unit = Mos(cell, "nmosHV", 400, 4, 20, x, row)
+            unit.gate(x - 1.0, row + 10.0)
+            if (r, c) == (1, 1):
+                unit.tap(0, row + 3.0)
+                unit.tap(1, row + 17.0)
+            else:
+                unit.tap(0, row + 1.5)
+                unit.tap(1, row + 18.5)
+        track(cell, row + 1.5, left["s2"], columns[2] + 87.6)
+        track(cell, row + 10.0, left["vg"], right["vg"])
+        track(cell, row + 18.5, columns[0] + 4.5, right["n2s"])
+    track(cell, rows[2] + 3.0, left["s1"], columns[1] + 87.6)
+    track(cell, rows[2] + 17.0, columns[1] + 4.5, right["n1s"])
+
+    # place the output copies and the cascodes
+    y = rows[0]
+    copy1 = Mos(cell, "nmosHV", 400, 4, 20, 10.0, y)
+    copy2 = Mos(cell, "nmosHV", 400, 4, 20, 100.0, y)
+    cascode3 = Mos(cell, "nmosHV", 200, 0.5, 10, 190.0, y)
+    cascode2 = Mos(cell, "nmosHV", 200, 0.5, 10, 201.2, y)
+    cascode1 = Mos(cell, "nmosHV", 200, 0.5, 10, 212.4, y)
+    detector = Mos(cell, "nmosHV", 40, 4, 2, 223.6, y)
+
+    # route the output row
+    for device_ in (copy1, copy2, detector):
+        device_.gate(device_.x - 1.0, y + 10.5)
+    for device_ in (cascode1, cascode2, cascode3):
+        device_.gate(device_.x - 1.0, y + 12.0)
+    copy1.tap(0, y + 1.5)
+    copy2.tap(0, y + 3.0)
+    detector.tap(0, y + 4.5)
+    cascode2.tap(0, y + 6.0)
+    cascode1.tap(0, y + 7.5)
+    detector.tap(1, y + 9.0)
+    cascode1.tap(1, y + 10.5)
+    cascode3.tap(1, y + 13.5)
+    cascode2.tap(1, y + 15.0)
+    copy2.tap(1, y + 16.5)
+    cascode3.tap(0, y + 16.5)
+    copy1.tap(1, y + 18.0)
+    track(cell, y + 1.5, left["so1"], copy1.right)
+    track(cell, y + 3.0, left["so2"], copy2.right)
+    track(cell, y + 4.5, detector.x, right["vss"])
+    track(cell, y + 6.0, cascode2.x, right["n2s"])
+    track(cell, y + 7.5, cascode1.x, right["n1s"])
+    track(cell, y + 9.0, detector.x, right["sdet"])
+    track(cell, y + 10.5, left["vg"], right["vg"])
+    track(cell, y + 12.0, cascode3.x - 1.0, right["vgc"])
+    track(cell, y + 13.5, cascode3.x, width - 0.19)
+    track(cell, y + 15.0, cascode2.x, right["vp"])
+    track(cell, y + 16.5, copy2.x + 4.5, cascode3.right)
+    track(cell, y + 18.0, 0.19, copy1.right)
+
+    # place the resistor row
+    base = 101.0
+    res = Resistors(cell, "rppd", 26, 20, 12.0, base)
+    for i, k in [(0, 1), (2, 3), (4, 5), (6, 7), (8, 9), (10, 11), (12, 13), (14, 15), (16, 17),
+                 (18, 19), (19, 20), (20, 21), (21, 22), (24, 25)]:
+        res.join(i, k, "bottom")
+    for i, k in [(1, 2), (3, 4), (5, 6), (7, 8), (9, 10), (17, 18), (18, 19), (19, 20), (20, 21), (22, 23)]:
+        res.join(i, k, "top")
+
+    # route the resistor ends
+    ends = {"vgc": (0,), "vg": (11,), "so1": (12,), "vss": (13, 15, 25), "s1": (14,), "s2": (16,), "so2": (24,)}
+    for n, (net, units) in enumerate(ends.items()):
+        y = base + 21.5 + n
+        for i in units:
+            res.lead(i, "top", y, via=True)
+        if net == "vgc":
+            track(cell, y, res.centre(0), 66.0)
+        else:
+            track(cell, y, left[net], res.centre(max(units)))
+    res.lead(23, "bottom", base - 1.5, via=True)
+    track(cell, base - 1.5, left["vss"], res.centre(23))
+
+    # place the PMOS mirror and start-up devices in one well
+    box(cell, "NWell", 67.06, base - 2.99, 171.74, base + 25.84)
+    box(cell, "ThickGateOx", 68.5, base - 1.4, 171.5, base + 24.2)
+    ntap(cell, 67.3, base - 2.75, 104.2)
+    ntap(cell, 67.3, base + 24.6, 104.2)
+    cascode_p1 = Mos(cell, "pmosHV", 200, 0.5, 10, 70.0, base)
+    mirror1 = Mos(cell, "pmosHV", 40, 4, 4, 81.2, base)
+    mirror2 = Mos(cell, "pmosHV", 40, 4, 4, 101.12, base)
+    cascode_p2 = Mos(cell, "pmosHV", 200, 0.5, 10, 121.04, base)
+    restore = Mos(cell, "pmosHV", 8, 4, 1, 132.24, base)
+    starter = Mos(cell, "pmosHV", 10, 1, 1, 139.02, base)
+    pullup = Mos(cell, "pmosHV", 0.3, 100, 1, 70.0, base + 23.0)
+
+    # route the well
+    box(cell, "Metal1", 67.55, base - 2.5, 68.05, base + 25.0)
+    via1(cell, 67.8, base + 1.0)
+    for device_ in (mirror1, mirror2, restore, starter):
+        device_.tap(0, base + 1.0)
+    mirror1.tap(1, base + 2.5)
+    cascode_p1.tap(0, base + 2.5)
+    mirror2.tap(1, base + 4.0)
+    cascode_p2.tap(0, base + 4.0)
+    restore.tap(1, base + 5.5)
+    starter.gate(starter.x - 1.0, base + 5.5)
+    for device_ in (cascode_p1, mirror1, mirror2, cascode_p2, restore):
+        device_.gate(device_.x - 1.0, base + 7.0)
+    cascode_p2.tap(1, base + 7.0)
+    cascode_p1.tap(1, base + 9.0)
+    starter.tap(1, base + 9.0)
+    box(cell, "Metal1", 65.75, base + 9.0, 66.25, base + 21.5)
+    via1(cell, 66.0, base + 9.0)
+    via1(cell, 66.0, base + 21.5)
+    track(cell, base + 1.0, 67.8, starter.x)
+    track(cell, base + 2.5, cascode_p1.x, mirror1.right)
+    track(cell, base + 4.0, mirror2.x + 4.5, cascode_p2.right)
+    track(cell, base + 7.0, cascode_p1.x - 1.0, right["vp"])
+    track(cell, base + 9.0, 66.0, right["vgc"])
+    pullup.lead(0, base + 25.0, via=False)
+    pullup.lead(1, base + 21.5)
+    strip = pullup.gate()
+    for x in (100.0, 120.0):
+        via1(cell, x, strip)
+    track(cell, strip, 100.0, right["vss"])
+    track(cell, base + 21.5, pullup.stripe(1), right["sdet"])
+
+    # place the kick switch and its tie
+    switch = Mos(cell, "nmosHV", 1, 1, 1, 175.0, base + 2.0)
+    box(cell, "ThickGateOx", 174.4, base + 0.6, 177.28, base + 3.6)
+    tie = ptap(cell, 174.0, base - 0.8, 4.5)
+    switch.lead(0, tie, via=False)
+    switch.lead(1, base + 5.5)
+    switch.gate(177.7, base + 21.5)
+    via1(cell, 178.0, tie)
+    track(cell, tie, 178.0, right["vss"])
+    track(cell, base + 5.5, restore.stripe(1), switch.stripe(1))
+
+    # place the kick capacitor over the empty end of the well
+    device(cell, "cmim", 146.0, base + 2.0, w="14u", l="14u")
+    stack(cell, 143.0, base + 5.5, "TopMetal1")
+    box(cell, "TopMetal1", 142.18, base + 4.68, 146.5, base + 6.32)
+    stack(cell, 144.0, strip, "Metal5")
+    box(cell, "Metal5", 143.65, base + 16.0, 146.0, strip + 0.31)
+
+    # place the filter capacitor
+    device(cell, "cmim", 182.0, base, w="36u", l="36u")
+    stack(cell, 180.0, base + 9.0, "TopMetal1")
+    box(cell, "TopMetal1", 179.18, base + 8.18, 182.5, base + 9.82)
+    stack(cell, 220.0, base + 11.0, "Metal5")
+    box(cell, "Metal5", 218.0, base + 10.69, 220.35, base + 11.31)
+    track(cell, base + 11.0, 220.0, right["vg"])
+
+    # run the spines
+    spans = {"so2": (3.0, 27.5), "so1": (1.5, 23.5), "s1": (3.0 + rows[2] - rows[0], 25.5), "s2": (1.5, 26.5),
+             "vg": (10.5, 22.5)}
+    for net, x in left.items():
+        if net == "vss":
+            spine(cell, x, 0.6, base + 24.5 + 0.25)
+            via1(cell, x, base + 24.5)
+            via1(cell, x, base - 1.5)
+            continue
+        low, high = spans[net]
+        spine(cell, x, rows[0] + low - 0.25, base + high + 0.25)
+        via1(cell, x, base + high)
+    for row in rows:
+        via1(cell, left["vg"], row + 10.0 + (0.5 if row == rows[0] else 0.0))
+    for row in rows[1:]:
+        via1(cell, left["s2"], row + 1.5)
+    via1(cell, left["s1"], rows[2] + 3.0)
+    via1(cell, left["so1"], rows[0] + 1.5)
+    via1(cell, left["so2"], rows[0] + 3.0)
+    right_vias = {
+        "vss": [rows[0] + 4.5, tie, strip],
+        "vg": [rows[0] + 10.5] + [row + 10.0 for row in rows[1:]] + [base + 11.0],
+        "n2s": [rows[0] + 6.0] + [row + 18.5 for row in rows[1:]],
+        "n1s": [rows[0] + 7.5, rows[2] + 17.0],
+        "vgc": [rows[0] + 12.0, base + 9.0],
+        "vp": [rows[0] + 15.0, base + 7.0],
+        "sdet": [rows[0] + 9.0, base + 21.5],
+    }
+    for net, ys in right_vias.items():
+        x = right[net]
+        low = 0.6 if net == "vss" else min(ys) - 0.25
+        spine(cell, x, low, max(ys) + 0.25)
+        for y in ys:
+            via1(cell, x, y)
+
+    # label the ports
+    port(cell, "iptat", 0.0, rows[0] + 17.0, 2.0, rows[0] + 19.0)
+    port(cell, "ib_amp", width - 2.0, rows[0] + 12.5, width, rows[0] + 14.5)
+    for x in (140.5, 141.5):
+        via1(cell, x, 0.99)
+    port(cell, "vss", 140.0, 0.0, 142.0, 2.0)
+    for x in (100.5, 101.5):
+        via1(cell, x, base + 25.1)
+    port(cell, "vdd", 100.0, base + 24.6, 102.0, height)
     return cell
 
 
