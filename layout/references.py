@@ -90,22 +90,18 @@ class Mos:
         if via:
             via1(self.cell, x, y)
 
-    def gate(self, jumper_x=None, y=None, side="bottom"):
-        """Join the fingers with a poly bar, contact it on a Metal1 strip and, if asked, run a Metal1 jumper to a via at y."""
+    def gate(self, jumper_x=None, y=None):
+        """Join the fingers with a poly bar below them, contact it on a Metal1 strip and, if asked, run a Metal1 jumper to a via at y."""
         cell = self.cell
         first = self.x + 0.34
         last = first + (self.ng - 1) * self.pitch + self.l
-        if side == "bottom":
-            bar, contact, strip = self.y - 0.75, self.y - 0.46, self.y - 0.46
-            box(cell, "GatPoly", first, bar, last, self.y - 0.18)
-        else:
-            bar, contact, strip = self.top + 0.75, self.top + 0.46, self.top + 0.46
-            box(cell, "GatPoly", first, self.top + 0.18, last, bar)
+        strip = self.y - 0.46
+        box(cell, "GatPoly", first, self.y - 0.75, last, self.y - 0.18)
         centres = [first + i * self.pitch + self.l / 2 for i in range(self.ng)]
         if self.l > 2:
             centres = [c + d for c in centres for d in (-self.l / 4, self.l / 4)]
         for c in centres:
-            box(cell, "Cont", c - 0.08, contact - 0.08, c + 0.08, contact + 0.08)
+            box(cell, "Cont", c - 0.08, strip - 0.08, c + 0.08, strip + 0.08)
         left, right = centres[0] - 0.13, centres[-1] + 0.13
         if jumper_x is not None:
             left, right = min(left, jumper_x - 0.13), max(right, jumper_x + 0.13)
@@ -151,57 +147,66 @@ def load_kit():
 
 def draw_ctat_gen(layout):
     cell = layout.create_cell("ctat_gen")
-
-    # place the feedback rppd row
-    rf = Resistors(cell, "rppd", 9, 80, 1.0, 6.0)
+    width, height = 50.0, 110.5
 
     # place the diode and its ties
-    diode = Mos(cell, "nmosHV", 200, 4, 10, 22.0, 3.0)
+    diode = Mos(cell, "nmosHV", 200, 4, 10, 3.0, 3.0)
     box(cell, "ThickGateOx", diode.x - 0.6, diode.y - 1.2, diode.right + 0.6, diode.top + 0.6)
-    bottom_tie = ptap(cell, 20.5, 0.6, 47.6)
-    top_tie = ptap(cell, 21.6, diode.top + 1.0, 46.5)
-    tie_x = 67.1
-    spine(cell, tie_x, bottom_tie - 0.3, top_tie + 0.3)
-
-    # place the rhigh row
-    rv = Resistors(cell, "rhigh", 10, 60, 20.5, 27.0)
+    bottom_tie = ptap(cell, 0.03, 0.6, 49.94)
+    top_tie = ptap(cell, 0.03, diode.top + 1.0, 49.94)
+    spine(cell, 0.25, bottom_tie - 0.3, top_tie + 0.3)
+    spine(cell, width - 0.5, bottom_tie - 0.3, 108.25)
 
     # route the diode
-    jumper = diode.x - 1.0
     vss_y, vgs_y = diode.y + 2.0, diode.y + 18.0
-    diode.gate(jumper, vgs_y)
-    box(cell, "Metal1", jumper - 0.13, vgs_y, jumper + 0.13, rv.end("bottom"))
-    first, last = diode.tap(1, vgs_y)
-    track(cell, vgs_y, jumper, last)
-    first, last = diode.tap(0, vss_y)
-    via1(cell, tie_x, vss_y)
-    track(cell, vss_y, first, tie_x)
+    diode.gate(diode.x - 1.0, vgs_y)
+    last = diode.tap(1, vgs_y)[1]
+    track(cell, vgs_y, diode.x - 1.0, last)
+    diode.tap(0, vss_y)
+    via1(cell, 0.25, vss_y)
+    via1(cell, width - 0.5, vss_y)
+    track(cell, vss_y, 0.25, width - 0.5)
+
+    # place both resistor rows, each between two dummies
+    base = diode.top + 3.5
+    rf = Resistors(cell, "rppd", 11, 80, 2.5, base)
+    rv = Resistors(cell, "rhigh", 12, 60, 25.0, base)
 
     # join the rppd string
-    for i in range(0, 8, 2):
+    for i in (1, 3, 5, 7):
         rf.join(i, i + 1, "bottom")
         rf.join(i + 1, i + 2, "top")
-    box(cell, "Metal1", rf.centre(8) - 0.48, rf.end("bottom") - 0.13, jumper + 0.13, rf.end("bottom") + 0.13)
 
     # join the rhigh string
-    for i in range(0, 10, 2):
+    for i in (1, 3, 5, 7, 9):
         rv.join(i, i + 1, "top")
-    for i in range(1, 9, 2):
+    for i in (2, 4, 6, 8):
         rv.join(i, i + 1, "bottom")
-    rv.lead(9, "bottom", top_tie)
+
+    # drop both string ends onto the diode
+    for x in (rf.centre(9), rv.centre(1)):
+        via1(cell, x, rf.end("bottom"))
+        box(cell, "Metal2", x - 0.19, vgs_y, x + 0.19, rf.end("bottom") + 0.145)
+
+    # tie the dummies and the string foot
+    for row, units in ((rf, (0, 10)), (rv, (0, 11))):
+        for i in units:
+            row.lead(i, "bottom", top_tie)
+            row.lead(i, "top", height - 2.5, via=True)
+    rv.lead(10, "bottom", top_tie)
+    via1(cell, width - 0.5, height - 2.5)
+    track(cell, height - 2.5, rf.centre(0), width - 0.5)
 
     # label the ports
-    height = 90.0
-    rf.lead(0, "top", height - 1.0)
-    via1(cell, rf.centre(0), height - 1.3)
-    port(cell, "vout", 0.0, height - 2.0, 2.0, height)
-    middle = (rv.centre(2) + rv.centre(3)) / 2
-    box(cell, "Metal1", middle - 0.4, rv.end("top"), middle + 0.4, height - 1.0)
-    via1(cell, middle, height - 1.3)
+    rf.lead(1, "top", height - 0.7, via=True)
+    port(cell, "vout", rf.centre(1) - 1.0, height - 2.0, rf.centre(1) + 1.0, height)
+    middle = (rv.centre(3) + rv.centre(4)) / 2
+    box(cell, "Metal1", middle - 0.4, rv.end("top"), middle + 0.4, height - 0.555)
+    via1(cell, middle, height - 0.7)
     port(cell, "vctat", middle - 1.0, height - 2.0, middle + 1.0, height)
-    for x in (30.5, 31.5):
+    for x in (24.5, 25.5):
         via1(cell, x, bottom_tie)
-    port(cell, "vss", 30.0, 0.0, 32.0, 2.0)
+    port(cell, "vss", 24.0, 0.0, 26.0, 2.0)
     return cell
 
 
@@ -209,7 +214,7 @@ def draw_ptat_source(layout):
     cell = layout.create_cell("ptat_source")
     left = {"so2": 1.0, "so1": 2.2, "s1": 3.4, "s2": 4.6, "vg": 5.8, "vss": 7.0}
     right = {"vss": 279.4, "vg": 280.6, "n2s": 281.8, "n1s": 283.0, "vgc": 284.2, "vp": 285.4, "sdet": 286.6}
-    width, height = 289.5, 138.0
+    width, height = 289.5, 129.5
     rows = [3.0 + 24.0 * r for r in range(4)]
     columns = [10.0 + 90.0 * c for c in range(3)]
 
@@ -275,7 +280,7 @@ def draw_ptat_source(layout):
     track(cell, y + 16.5, copy2.x + 4.5, cascode3.right)
     track(cell, y + 18.0, 0.19, copy1.right)
 
-    # place the resistor row
+    # place the resistor row between two dummies
     base = 101.0
     res = Resistors(cell, "rppd", 26, 20, 12.0, base)
     for i, k in [(0, 1), (2, 3), (4, 5), (6, 7), (8, 9), (10, 11), (12, 13), (14, 15), (16, 17),
@@ -292,10 +297,16 @@ def draw_ptat_source(layout):
             res.lead(i, "top", y, via=True)
         if net == "vgc":
             track(cell, y, res.centre(0), 66.0)
+        elif net == "vss":
+            track(cell, y, left[net], 64.5)
         else:
             track(cell, y, left[net], res.centre(max(units)))
     res.lead(23, "bottom", base - 1.5, via=True)
-    track(cell, base - 1.5, left["vss"], res.centre(23))
+    track(cell, base - 1.5, left["vss"], 64.5)
+    for x in (10.0, 64.0):
+        dummy = Resistors(cell, "rppd", 1, 20, x, base)
+        dummy.lead(0, "top", base + 24.5, via=True)
+        dummy.lead(0, "bottom", base - 1.5, via=True)
 
     # place the PMOS mirror and start-up devices in one well
     box(cell, "NWell", 67.06, base - 2.99, 171.74, base + 25.84)
@@ -360,13 +371,12 @@ def draw_ptat_source(layout):
     stack(cell, 144.0, strip, "Metal5")
     box(cell, "Metal5", 143.65, base + 16.0, 146.0, strip + 0.31)
 
-    # place the filter capacitor
-    device(cell, "cmim", 182.0, base, w="36u", l="36u")
-    stack(cell, 180.0, base + 9.0, "TopMetal1")
-    box(cell, "TopMetal1", 179.18, base + 8.18, 182.5, base + 9.82)
-    stack(cell, 220.0, base + 11.0, "Metal5")
-    box(cell, "Metal5", 218.0, base + 10.69, 220.35, base + 11.31)
-    track(cell, base + 11.0, 220.0, right["vg"])
+    # place the filter capacitor over the free end of the output row
+    device(cell, "cmim", 240.5, rows[0] + 2.0, w="36u", l="36u")
+    stack(cell, 236.0, rows[0] + 12.0, "TopMetal1")
+    box(cell, "TopMetal1", 235.18, rows[0] + 11.18, 241.0, rows[0] + 12.82)
+    stack(cell, 237.5, rows[0] + 10.5, "Metal5")
+    box(cell, "Metal5", 237.15, rows[0] + 10.19, 240.2, rows[0] + 10.81)
 
     # run the spines
     spans = {"so2": (3.0, 27.5), "so1": (1.5, 23.5), "s1": (3.0 + rows[2] - rows[0], 25.5), "s2": (1.5, 26.5),
@@ -389,7 +399,7 @@ def draw_ptat_source(layout):
     via1(cell, left["so2"], rows[0] + 3.0)
     right_vias = {
         "vss": [rows[0] + 4.5, tie, strip],
-        "vg": [rows[0] + 10.5] + [row + 10.0 for row in rows[1:]] + [base + 11.0],
+        "vg": [rows[0] + 10.5] + [row + 10.0 for row in rows[1:]],
         "n2s": [rows[0] + 6.0] + [row + 18.5 for row in rows[1:]],
         "n1s": [rows[0] + 7.5, rows[2] + 17.0],
         "vgc": [rows[0] + 12.0, base + 9.0],
