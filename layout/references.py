@@ -169,39 +169,39 @@ def draw_ctat_gen(layout):
 
     # place both resistor rows, each between two dummies
     base = diode.top + 3.5
-    rf = Resistors(cell, "rppd", 11, 80, 2.5, base)
-    rv = Resistors(cell, "rhigh", 12, 60, 25.0, base)
+    feedback = Resistors(cell, "rppd", 11, 80, 2.5, base)
+    divider = Resistors(cell, "rhigh", 12, 60, 25.0, base)
 
     # join the rppd string
     for i in (1, 3, 5, 7):
-        rf.join(i, i + 1, "bottom")
-        rf.join(i + 1, i + 2, "top")
+        feedback.join(i, i + 1, "bottom")
+        feedback.join(i + 1, i + 2, "top")
 
     # join the rhigh string
     for i in (1, 3, 5, 7, 9):
-        rv.join(i, i + 1, "top")
+        divider.join(i, i + 1, "top")
     for i in (2, 4, 6, 8):
-        rv.join(i, i + 1, "bottom")
+        divider.join(i, i + 1, "bottom")
 
     # drop both string ends onto the diode
-    for x in (rf.centre(9), rv.centre(1)):
-        via1(cell, x, rf.end("bottom"))
-        box(cell, "Metal2", x - 0.19, vgs_y, x + 0.19, rf.end("bottom") + 0.145)
+    for x in (feedback.centre(9), divider.centre(1)):
+        via1(cell, x, feedback.end("bottom"))
+        box(cell, "Metal2", x - 0.19, vgs_y, x + 0.19, feedback.end("bottom") + 0.145)
 
     # tie the dummies and the string foot
-    for row, units in ((rf, (0, 10)), (rv, (0, 11))):
+    for row, units in ((feedback, (0, 10)), (divider, (0, 11))):
         for i in units:
             row.lead(i, "bottom", top_tie)
             row.lead(i, "top", height - 2.5, via=True)
-    rv.lead(10, "bottom", top_tie)
+    divider.lead(10, "bottom", top_tie)
     via1(cell, width - 0.5, height - 2.5)
-    track(cell, height - 2.5, rf.centre(0), width - 0.5)
+    track(cell, height - 2.5, feedback.centre(0), width - 0.5)
 
     # label the ports
-    rf.lead(1, "top", height - 0.7, via=True)
-    port(cell, "vout", rf.centre(1) - 1.0, height - 2.0, rf.centre(1) + 1.0, height)
-    middle = (rv.centre(3) + rv.centre(4)) / 2
-    box(cell, "Metal1", middle - 0.4, rv.end("top"), middle + 0.4, height - 0.555)
+    feedback.lead(1, "top", height - 0.7, via=True)
+    port(cell, "vout", feedback.centre(1) - 1.0, height - 2.0, feedback.centre(1) + 1.0, height)
+    middle = (divider.centre(3) + divider.centre(4)) / 2
+    box(cell, "Metal1", middle - 0.4, divider.end("top"), middle + 0.4, height - 0.555)
     via1(cell, middle, height - 0.7)
     port(cell, "vctat", middle - 1.0, height - 2.0, middle + 1.0, height)
     for x in (24.5, 25.5):
@@ -214,15 +214,15 @@ def draw_ptat_source(layout):
     cell = layout.create_cell("ptat_source")
     left = {"so2": 1.0, "so1": 2.2, "s1": 3.4, "s2": 4.6, "vg": 5.8, "vss": 7.0}
     right = {"vss": 279.4, "vg": 280.6, "n2s": 281.8, "n1s": 283.0, "vgc": 284.2, "vp": 285.4, "sdet": 286.6}
-    width, height = 289.5, 129.5
-    rows = [3.0 + 24.0 * r for r in range(4)]
+    rows = [3.0 + 22.5 * r for r in range(4)]
+    low, base = rows[3] + 23.0, rows[3] + 25.1
+    width, height = 289.5, base + 25.9
     columns = [10.0 + 90.0 * c for c in range(3)]
 
     # tie the NMOS rows
-    for y in [0.6] + [row + 21.0 for row in rows]:
+    for y in [0.6] + [row + 20.6 for row in rows]:
         ptap(cell, 6.6, y, 273.3)
-    for row in rows:
-        box(cell, "ThickGateOx", 9.4, row - 1.2, 278.5, row + 20.6)
+    box(cell, "ThickGateOx", 6.2, 0.2, 280.3, rows[3] + 21.7)
 
     # place the pair, MNU0 in the middle of its eight
     for r, row in enumerate(rows[1:]):
@@ -251,10 +251,10 @@ def draw_ptat_source(layout):
     detector = Mos(cell, "nmosHV", 40, 4, 2, 223.6, y)
 
     # route the output row
-    for device_ in (copy1, copy2, detector):
-        device_.gate(device_.x - 1.0, y + 10.5)
-    for device_ in (cascode1, cascode2, cascode3):
-        device_.gate(device_.x - 1.0, y + 12.0)
+    for part in (copy1, copy2, detector):
+        part.gate(part.x - 1.0, y + 10.5)
+    for part in (cascode1, cascode2, cascode3):
+        part.gate(part.x - 1.0, y + 12.0)
     copy1.tap(0, y + 1.5)
     copy2.tap(0, y + 3.0)
     detector.tap(0, y + 4.5)
@@ -281,32 +281,31 @@ def draw_ptat_source(layout):
     track(cell, y + 18.0, 0.19, copy1.right)
 
     # place the resistor row between two dummies
-    base = 101.0
-    res = Resistors(cell, "rppd", 26, 20, 12.0, base)
+    resistors = Resistors(cell, "rppd", 26, 20, 12.0, low)
     for i, k in [(0, 1), (2, 3), (4, 5), (6, 7), (8, 9), (10, 11), (12, 13), (14, 15), (16, 17),
                  (18, 19), (19, 20), (20, 21), (21, 22), (24, 25)]:
-        res.join(i, k, "bottom")
+        resistors.join(i, k, "bottom")
     for i, k in [(1, 2), (3, 4), (5, 6), (7, 8), (9, 10), (17, 18), (18, 19), (19, 20), (20, 21), (22, 23)]:
-        res.join(i, k, "top")
+        resistors.join(i, k, "top")
 
     # route the resistor ends
     ends = {"vgc": (0,), "vg": (11,), "so1": (12,), "vss": (13, 15, 25), "s1": (14,), "s2": (16,), "so2": (24,)}
     for n, (net, units) in enumerate(ends.items()):
-        y = base + 21.5 + n
+        y = low + 21.5 + n
         for i in units:
-            res.lead(i, "top", y, via=True)
+            resistors.lead(i, "top", y, via=True)
         if net == "vgc":
-            track(cell, y, res.centre(0), 66.0)
+            track(cell, y, resistors.centre(0), 66.0)
         elif net == "vss":
             track(cell, y, left[net], 64.5)
         else:
-            track(cell, y, left[net], res.centre(max(units)))
-    res.lead(23, "bottom", base - 1.5, via=True)
-    track(cell, base - 1.5, left["vss"], 64.5)
+            track(cell, y, left[net], resistors.centre(max(units)))
+    tie_y = rows[3] + 20.99
+    resistors.lead(23, "bottom", tie_y)
     for x in (10.0, 64.0):
-        dummy = Resistors(cell, "rppd", 1, 20, x, base)
-        dummy.lead(0, "top", base + 24.5, via=True)
-        dummy.lead(0, "bottom", base - 1.5, via=True)
+        dummy = Resistors(cell, "rppd", 1, 20, x, low)
+        dummy.lead(0, "top", low + 24.5, via=True)
+        dummy.lead(0, "bottom", tie_y)
 
     # place the PMOS mirror and start-up devices in one well
     box(cell, "NWell", 67.06, base - 2.99, 171.74, base + 25.84)
@@ -324,22 +323,22 @@ def draw_ptat_source(layout):
     # route the well
     box(cell, "Metal1", 67.55, base - 2.5, 68.05, base + 25.0)
     via1(cell, 67.8, base + 1.0)
-    for device_ in (mirror1, mirror2, restore, starter):
-        device_.tap(0, base + 1.0)
+    for part in (mirror1, mirror2, restore, starter):
+        part.tap(0, base + 1.0)
     mirror1.tap(1, base + 2.5)
     cascode_p1.tap(0, base + 2.5)
     mirror2.tap(1, base + 4.0)
     cascode_p2.tap(0, base + 4.0)
     restore.tap(1, base + 5.5)
     starter.gate(starter.x - 1.0, base + 5.5)
-    for device_ in (cascode_p1, mirror1, mirror2, cascode_p2, restore):
-        device_.gate(device_.x - 1.0, base + 7.0)
+    for part in (cascode_p1, mirror1, mirror2, cascode_p2, restore):
+        part.gate(part.x - 1.0, base + 7.0)
     cascode_p2.tap(1, base + 7.0)
     cascode_p1.tap(1, base + 9.0)
     starter.tap(1, base + 9.0)
-    box(cell, "Metal1", 65.75, base + 9.0, 66.25, base + 21.5)
+    box(cell, "Metal1", 65.75, base + 9.0, 66.25, low + 21.5)
     via1(cell, 66.0, base + 9.0)
-    via1(cell, 66.0, base + 21.5)
+    via1(cell, 66.0, low + 21.5)
     track(cell, base + 1.0, 67.8, starter.x)
     track(cell, base + 2.5, cascode_p1.x, mirror1.right)
     track(cell, base + 4.0, mirror2.x + 4.5, cascode_p2.right)
@@ -383,13 +382,12 @@ def draw_ptat_source(layout):
              "vg": (10.5, 22.5)}
     for net, x in left.items():
         if net == "vss":
-            spine(cell, x, 0.6, base + 24.5 + 0.25)
-            via1(cell, x, base + 24.5)
-            via1(cell, x, base - 1.5)
+            spine(cell, x, 0.6, low + 24.5 + 0.25)
+            via1(cell, x, low + 24.5)
             continue
-        low, high = spans[net]
-        spine(cell, x, rows[0] + low - 0.25, base + high + 0.25)
-        via1(cell, x, base + high)
+        start, end = spans[net]
+        spine(cell, x, rows[0] + start - 0.25, low + end + 0.25)
+        via1(cell, x, low + end)
     for row in rows:
         via1(cell, left["vg"], row + 10.0 + (0.5 if row == rows[0] else 0.0))
     for row in rows[1:]:
