@@ -24,8 +24,8 @@ def device(cell, name, x, y, **params):
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
 
 
+# The via stack leaves small Metal3 and Metal4 pads, the only ones in these blocks.
 def stack(cell, x, y, top):
-    """Via stack from Metal1 up to Metal5 or TopMetal1, centred at (x, y)."""
     params = {"b_layer": "Metal1", "t_layer": top, "vn_columns": 2, "vn_rows": 2}
     if top == "TopMetal1":
         params.update(vt1_columns=1, vt1_rows=1)
@@ -62,9 +62,10 @@ def ntap(cell, x, y, width):
     return y + 0.5
 
 
+# An hv MOS with upright fingers and its active area's lower-left corner at (x, y). The
+# pitch and stripe positions are those the PCell draws. The PCell joins no gates and
+# contacts none, so gate() draws the poly bar, its contacts and a jumper to a track.
 class Mos:
-    """One hv MOS PCell, its fingers upright, with the active area's lower-left corner at (x, y)."""
-
     def __init__(self, cell, model, w, l, ng, x, y):
         self.cell, self.x, self.y, self.l, self.ng = cell, x, y, l, ng
         self.height = w / ng
@@ -76,22 +77,20 @@ class Mos:
     def stripe(self, j):
         return self.x + 0.15 + j * self.pitch
 
+    # parity 0 is the source stripes, 1 the drain stripes
     def tap(self, parity, y):
-        """Via every source (parity 0) or drain (parity 1) stripe up to a Metal2 track at y."""
         stripes = [self.stripe(j) for j in range(parity, self.ng + 1, 2)]
         for x in stripes:
             via1(self.cell, x, y)
         return stripes[0], stripes[-1]
 
     def lead(self, j, y, via=True):
-        """Carry one stripe past the active area on Metal1 to y, ending on a via if asked."""
         x = self.stripe(j)
         box(self.cell, "Metal1", x - 0.08, min(y, self.y), x + 0.08, max(y, self.top))
         if via:
             via1(self.cell, x, y)
 
     def gate(self, jumper_x=None, y=None):
-        """Join the fingers with a poly bar below them, contact it on a Metal1 strip and, if asked, run a Metal1 jumper to a via at y."""
         cell = self.cell
         first = self.x + 0.34
         last = first + (self.ng - 1) * self.pitch + self.l
@@ -111,9 +110,8 @@ class Mos:
         return strip
 
 
+# A row of upright resistor units, 1 um wide
 class Resistors:
-    """A row of upright poly resistor units of one kind, each w wide, at a pitch of 2 um."""
-
     def __init__(self, cell, model, count, length, x, y, pitch=2.0):
         self.cell, self.x, self.y, self.length, self.pitch = cell, x, y, length, pitch
         for i in range(count):
@@ -126,12 +124,10 @@ class Resistors:
         return self.y - 0.28 if side == "bottom" else self.y + self.length + 0.28
 
     def join(self, i, k, side):
-        """Join units i and k (neighbours) at their top or bottom contacts on Metal1."""
         y = self.end(side)
         box(self.cell, "Metal1", self.centre(min(i, k)) - 0.48, y - 0.13, self.centre(max(i, k)) + 0.48, y + 0.13)
 
     def lead(self, i, side, to_y, via=False):
-        """Run a Metal1 lead from one unit's contact straight up or down to to_y, ending on a via if asked."""
         x = self.centre(i)
         if via:
             via1(self.cell, x, to_y)
@@ -167,7 +163,7 @@ def draw_ctat_gen(layout):
     via1(cell, width - 0.5, vss_y)
     track(cell, vss_y, 0.25, width - 0.5)
 
-    # place both resistor rows, each between two dummies
+    # place the resistor rows
     base = diode.top + 3.5
     feedback = Resistors(cell, "rppd", 11, 80, 2.5, base)
     divider = Resistors(cell, "rhigh", 12, 60, 25.0, base)
@@ -183,12 +179,12 @@ def draw_ctat_gen(layout):
     for i in (2, 4, 6, 8):
         divider.join(i, i + 1, "bottom")
 
-    # drop both string ends onto the diode
+    # drop the string ends onto the diode
     for x in (feedback.centre(9), divider.centre(1)):
         via1(cell, x, feedback.end("bottom"))
         box(cell, "Metal2", x - 0.19, vgs_y, x + 0.19, feedback.end("bottom") + 0.145)
 
-    # tie the dummies and the string foot
+    # tie the dummies and the foot
     for row, units in ((feedback, (0, 10)), (divider, (0, 11))):
         for i in units:
             row.lead(i, "bottom", top_tie)
@@ -222,9 +218,12 @@ def draw_ptat_source(layout):
     # tie the NMOS rows
     for y in [0.6] + [row + 20.6 for row in rows]:
         ptap(cell, 6.6, y, 273.3)
+
+    # One thick-oxide region covers every NMOS row and its ties, so that TGO.b holds at
+    # the ties while the rows sit only 22.5 um apart.
     box(cell, "ThickGateOx", 6.2, 0.2, 280.3, rows[3] + 21.7)
 
-    # place the pair, MNU0 in the middle of its eight
+    # place the pair
     for r, row in enumerate(rows[1:]):
         for c, x in enumerate(columns):
             unit = Mos(cell, "nmosHV", 400, 4, 20, x, row)
@@ -241,7 +240,7 @@ def draw_ptat_source(layout):
     track(cell, rows[2] + 3.0, left["s1"], columns[1] + 87.6)
     track(cell, rows[2] + 17.0, columns[1] + 4.5, right["n1s"])
 
-    # place the output copies and the cascodes
+    # place the copies and cascodes
     y = rows[0]
     copy1 = Mos(cell, "nmosHV", 400, 4, 20, 10.0, y)
     copy2 = Mos(cell, "nmosHV", 400, 4, 20, 100.0, y)
@@ -280,7 +279,7 @@ def draw_ptat_source(layout):
     track(cell, y + 16.5, copy2.x + 4.5, cascode3.right)
     track(cell, y + 18.0, 0.19, copy1.right)
 
-    # place the resistor row between two dummies
+    # place the resistor row
     resistors = Resistors(cell, "rppd", 26, 20, 12.0, low)
     for i, k in [(0, 1), (2, 3), (4, 5), (6, 7), (8, 9), (10, 11), (12, 13), (14, 15), (16, 17),
                  (18, 19), (19, 20), (20, 21), (21, 22), (24, 25)]:
@@ -307,7 +306,7 @@ def draw_ptat_source(layout):
         dummy.lead(0, "top", low + 24.5, via=True)
         dummy.lead(0, "bottom", tie_y)
 
-    # place the PMOS mirror and start-up devices in one well
+    # place the PMOS well
     box(cell, "NWell", 67.06, base - 2.99, 171.74, base + 25.84)
     box(cell, "ThickGateOx", 68.5, base - 1.4, 171.5, base + 24.2)
     ntap(cell, 67.3, base - 2.75, 104.2)
@@ -363,14 +362,14 @@ def draw_ptat_source(layout):
     track(cell, tie, 178.0, right["vss"])
     track(cell, base + 5.5, restore.stripe(1), switch.stripe(1))
 
-    # place the kick capacitor over the empty end of the well
+    # place the kick capacitor
     device(cell, "cmim", 146.0, base + 2.0, w="14u", l="14u")
     stack(cell, 143.0, base + 5.5, "TopMetal1")
     box(cell, "TopMetal1", 142.18, base + 4.68, 146.5, base + 6.32)
     stack(cell, 144.0, strip, "Metal5")
     box(cell, "Metal5", 143.65, base + 16.0, 146.0, strip + 0.31)
 
-    # place the filter capacitor over the free end of the output row
+    # place the filter capacitor
     device(cell, "cmim", 240.5, rows[0] + 2.0, w="36u", l="36u")
     stack(cell, 236.0, rows[0] + 12.0, "TopMetal1")
     box(cell, "TopMetal1", 235.18, rows[0] + 11.18, 241.0, rows[0] + 12.82)
