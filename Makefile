@@ -15,8 +15,8 @@ CORE_CELLS := ctat_gen ptat_source error_amp pass_device trim_ladder
 CORE_NETLISTS := $(CORE_CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlist setup run test check clean core_netlists
-all: netlist logic core_netlists
+.PHONY: all netlist setup run test check clean core_netlists layout layout_picture
+all: netlist logic core_netlists layout
 
 include logic.mk
 
@@ -66,6 +66,17 @@ $(BUILD)/lvs/rail_core.spice: $(CORE_NETLISTS) spice/rail_core.spice
 	@mkdir -p $(@D)
 	cat $(CORE_NETLISTS) > $@
 	sed -e '/cparasitic/d' -e '/wire loads/d' spice/rail_core.spice >> $@
+
+# the drawn core, from the kit's PCells
+LAYOUT_SCRIPTS := layout/rail_core.py layout/amplifier.py layout/ladder.py layout/references.py
+layout: $(BUILD)/gds/rail_core.gds
+$(BUILD)/gds/rail_core.gds: $(LAYOUT_SCRIPTS)
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/rail_core.py
+
+# picture of the drawn core for the documents (committed)
+layout_picture: $(BUILD)/gds/rail_core.gds layout/plot.py
+	LAYOUT_GDS=$< LAYOUT_PNG=doc/rail_core_layout.png LAYOUT_PIXELS=800 klayout -zz -r layout/plot.py
 
 # threshold slope of the hv NMOS, the design point's first input
 .PHONY: alpha

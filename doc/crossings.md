@@ -1,0 +1,33 @@
+# Crossings
+
+The sign-off corners pair slow with cold at low supply and fast with hot at high supply. The runs below take each block's shortest bench once, outside CI, to the other crossings that the specification's ranges allow. The corners are defined in benches/crossings.toml, which includes the sign-off configuration and adds them, and every run is `signoff sim benches/crossings.toml BENCH --corner CORNER` on the schematic.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_high | ss | 3.6 V | -40 C | wcs |
+| ff_hot_low | ff | 1.6 V | 105 C | bcs |
+| ff_cold_high | ff | 3.6 V | -40 C | bcs |
+| ss_hot_low | ss | 1.6 V | 105 C | wcs |
+| tt_rc_wcs | tt | 3.3 V | 27 C | wcs |
+| tt_rc_bcs | tt | 3.3 V | 27 C | bcs |
+
+## PTAT source and CTAT generator
+
+Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with its next stage. Rows startup_blocks (settling to 1 %, at most 100 us) and startup_blocks_final_value (at most 1 %).
+
+| Corner | IPTAT | Amplifier bias | VCTAT | Latest settling | Final error | Result |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 3.683 uA | 3.672 uA | 0.4470 V | 2.20 us | 0.0001 % | met |
+| ff_hot_low | 6.906 uA | 6.914 uA | 0.2864 V | 0.84 us | 0.0011 % | met |
+| ff_cold_high | 4.540 uA | 4.532 uA | 0.3902 V | 1.57 us | 0.0003 % | met |
+| ss_hot_low | 5.612 uA | 5.615 uA | 0.3385 V | 2.23 us | 0.0024 % | met |
+| tt_rc_wcs | 4.567 uA | 4.564 uA | 0.3726 V | 1.87 us | 0.0001 % | met |
+| tt_rc_bcs | 5.662 uA | 5.658 uA | 0.3761 V | 1.48 us | 0.0001 % | met |
+
+## Level shifters without DVDD
+
+Bench dvdd_loss (benches/dvdd_loss.py) at ff_hot_low: the part powers up at code 3 with 2.5 mA, then DVDD, RST_N and the trim pins fall to 0 V in 10 us while VDD runs. Every level shifter must then select code 8, and the output must match a power-up at code 8.
+
+| Corner | Code 3 | After DVDD is removed | Code 8 from a power-up | Difference | Result |
+|---|---|---|---|---|---|
+| ff_hot_low | 1.04628 V | 1.13163 V | 1.13163 V | 0.0000 % | falls back to code 8 |
