@@ -21,11 +21,6 @@ let op_iload = i(vload)
 let op_iset = v(current)
 print op_vout op_iload op_iset
 let vout_at = v(vout)
-let iptat_at = @n.xdut.xopen.xcore.xptat.xmno1.nsg13_hv_nmos[ids]
-
-* saturation margin of each half of the input pair
-let sense_margin_mv = 1000*(abs(@n.xdut.xopen.xcore.xamp.xm1a.nsg13_hv_pmos[vds]) - abs(@n.xdut.xopen.xcore.xamp.xm1a.nsg13_hv_pmos[vdss]))
-let ctat_margin_mv = 1000*(abs(@n.xdut.xopen.xcore.xamp.xm2a.nsg13_hv_pmos[vds]) - abs(@n.xdut.xopen.xcore.xamp.xm2a.nsg13_hv_pmos[vdss]))
-print vout_at iptat_at sense_margin_mv ctat_margin_mv
+print vout_at
 .endc
 .end

@@ -159,13 +159,10 @@ def printed(path, name):
 def dropout(place):
     high, low = place / "supply_3.3" / "dropout.log", place / "supply_1.6" / "dropout.log"
     vout_high, vout_low = printed(high, "vout_at"), printed(low, "vout_at")
-    iptat_high, iptat_low = printed(high, "iptat_at"), printed(low, "iptat_at")
-    if not (0.5 < vout_high < 2.0 and iptat_high > 0):
-        raise MeasurementError(f"the 3.3 V run is not regulated: {vout_high:g} V, {iptat_high:g} A")
+    if not 0.5 < vout_high < 2.0:
+        raise MeasurementError(f"the 3.3 V run is not regulated: {vout_high:g} V")
     print(f"vout {vout_high:.5f} V at 3.3 V, {vout_low:.5f} V at 1.6 V")
     print(f"error_pct = {100 * abs(vout_low - vout_high) / vout_high:.4f}")
-    print(f"iptat_change_pct = {100 * (iptat_low - iptat_high) / iptat_high:.4f}")
-    print(f"pair_margin_mv = {min(printed(low, 'sense_margin_mv'), printed(low, 'ctat_margin_mv')):.1f}")
 
 
 BENCHES = {"dropout": dropout, "load_step": load_step, "startup": startup, "loop": loop, "noise": noise}

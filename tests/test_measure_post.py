@@ -67,28 +67,25 @@ def test_startup_rejects_a_garbled_expected_value(tmp_path):
         post.startup(tmp_path)
 
 
-def write_dropout(folder, supply, vout, iptat):
+def write_dropout(folder, supply, vout):
     place = folder / f"supply_{supply}"
     place.mkdir()
-    (place / "dropout.log").write_text(
-        f"vout_at = {vout}\niptat_at = {iptat}\nsense_margin_mv = 300\nctat_margin_mv = 250\n")
+    (place / "dropout.log").write_text(f"vout_at = {vout}\n")
 
 
 @pytest.mark.parametrize("high, low", [(1.200, 1.188), (1.188, 1.200)])
 def test_dropout_error_either_way(tmp_path, capsys, high, low):
     print(f"checking dropout with {high} V at 3.3 V and {low} V at 1.6 V")
-    write_dropout(tmp_path, "3.3", high, 5e-6)
-    write_dropout(tmp_path, "1.6", low, 5.1e-6)
+    write_dropout(tmp_path, "3.3", high)
+    write_dropout(tmp_path, "1.6", low)
     post.dropout(tmp_path)
     out = capsys.readouterr().out
     assert f"error_pct = {100 * abs(low - high) / high:.4f}" in out
-    assert "iptat_change_pct = 2.0000" in out
-    assert "pair_margin_mv = 250.0" in out
 
 
 def test_dropout_needs_both_runs(tmp_path):
     print("checking that a missing run fails")
-    write_dropout(tmp_path, "3.3", 1.2, 5e-6)
+    write_dropout(tmp_path, "3.3", 1.2)
     with pytest.raises(FileNotFoundError):
         post.dropout(tmp_path)
 
