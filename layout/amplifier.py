@@ -41,6 +41,17 @@ GROUP = [
 ]
 GROUP_BOTTOM, GROUP_RIGHT = 78.0, 125.5
 
+# Each capacitor keeps its schematic area but not its square shape, because five squares of
+# 48 um and more do not fit in the outline. LVS compares a MIM's area only.
+CAPACITORS = [  # name, schematic side, lower-left corner, drawn height (um)
+    ("CSS", 51.64, 0.8, 1.0, 32.28),
+    ("CINN", 36.51, 87.91, 1.0, 32.28),
+    ("CP1", 48.3, 10.6, 34.5, 44.5),
+    ("CP2", 48.3, 66.62, 34.5, 44.5),
+    ("CC1", 51.64, 0.8, 81.2, 43.0),
+    ("CC2", 51.64, 66.42, 81.2, 43.0),
+]
+
 # order of the group's tracks above each row
 TRACK_ORDER = ["ib", "vdd", "kn", "p1", "ss", "gate", "vout", "sn", "n2", "tail", "vss", "bl1", "bl2", "bl3"]
 
@@ -90,7 +101,7 @@ def draw_group(cell):
         for x, name, model, w, l, ng, nets in row:
             if model == "rppd":
                 device(cell, "rppd", x, y0, w=f"{w:g}u", l=f"{l:g}u", b="0")
-                parts.append((x, model, None, nets))
+                parts.append((x, model, l, nets))
                 top = max(top, y0 + l + 0.43)
                 continue
             mos = Mos(cell, model + "HV", w, l, ng, x, y0)
@@ -127,7 +138,7 @@ def draw_group(cell):
         # lead every terminal to its track
         for x, model, mos, nets in parts:
             if model == "rppd":
-                lead(cell, x + 0.5, y0 + 20.13, rails[nets[0]])
+                lead(cell, x + 0.5, y0 + mos + 0.13, rails[nets[0]])
                 box(cell, "Metal1", x + 0.02, y0 - 0.43, x + 2.2, y0 - 0.13)
                 lead(cell, x + 2.05, y0 - 0.43, rails[nets[1]])
                 ends[nets[0]].append(x + 0.5)
@@ -260,43 +271,44 @@ def draw_error_amp(layout):
     group = draw_group(cell)
 
     # run the spines
-    tops = {net: max([y for rails in group for n, y in rails.items() if n == net] + [0.0]) for net in SPINES}
-    spans = {"vss": (0.6, tops["vss"]), "vdd": (54.5, 122.6), "ib": (56.0, 124.4), "tail": (50.0, tops["tail"]),
-             "n1": (14.0, 69.0), "n2": (20.0, tops["n2"]), "gate": (7.88, tops["gate"]), "p1": (26.0, tops["p1"]),
-             "kn": (group[0]["kn"], group[1]["kn"]), "ss": (28.5, tops["ss"]), "inn": (32.0, 61.0)}
-    for net, (low, high) in spans.items():
-        spine(cell, SPINES[net], low, high)
-    spine(cell, VOUT_SPINE, 20.0, group[1]["vout"])
+    spans = {"vss": [0.6, 10.5], "vdd": [54.5, 122.6], "ib": [56.0, 124.4], "tail": [50.0, 73.5], "n1": [14.0, 69.0],
+             "n2": [20.0, 70.5], "gate": [7.88, 62.5], "p1": [26.0, 64.0], "kn": [], "ss": [28.5], "inn": [32.0, 61.0],
+             "vout": [20.0]}
+    for rails in group:
+        for net, y in rails.items():
+            if net in spans:
+                spans[net].append(y)
+    for net, ys in spans.items():
+        spine(cell, SPINES.get(net, VOUT_SPINE), min(ys), max(ys))
 
-    # place the capacitors: CSS and CINN, then CP1 and CP2, then CC1 and CC2
-    css, cinn = (0.8, 1.0, 82.61, 32.28), (87.91, 1.0, 41.29, 32.28)
-    cp1, cp2 = (10.6, 34.5, 52.42, 44.5), (66.62, 34.5, 52.42, 44.5)
-    cc1, cc2 = (0.8, 81.2, 62.02, 43.0), (66.42, 81.2, 62.02, 43.0)
-    for x, y, w, h in (css, cinn, cp1, cp2, cc1, cc2):
-        device(cell, "cmim", x, y, w=f"{w:.2f}u", l=f"{h:.2f}u")
+    # place the capacitors
+    plates = {}
+    for name, side, x, y, height in CAPACITORS:
+        width = round(side * side / height, 2)
+        device(cell, "cmim", x, y, w=f"{width:.2f}u", l=f"{height:.2f}u")
+        plates[name] = (x, y, x + width, y + height)
 
     # reach CSS and CINN from the spines
-    for net, y, x, cap in (("ss", 28.5, 85.2, css), ("inn", 32.0, 86.4, cinn)):
+    for net, y, x, edge in (("ss", 28.5, 85.2, plates["CSS"][2] - 1.0), ("inn", 32.0, 86.4, plates["CINN"][0] + 1.0)):
         reach(cell, net, y, x)
         stack(cell, x, y, "TopMetal1")
-        edge = cap[0] + cap[2] - 1.0 if cap is css else cap[0] + 1.0
         box(cell, "TopMetal1", x, y - 0.82, edge, y + 0.82)
 
     # join the vss plates and drop them to the vss spine
     stack(cell, SPINES["vss"], 10.5, "Metal5")
-    box(cell, "Metal5", 83.0, 9.5, 88.0, 10.5)
-    box(cell, "Metal5", 0.2, 33.5, 129.8, 34.3)
+    box(cell, "Metal5", plates["CSS"][2] - 0.5, 9.5, plates["CINN"][0] + 0.5, 10.5)
+    box(cell, "Metal5", 0.2, 33.5, WIDTH - 0.2, 34.3)
+    box(cell, "Metal5", plates["CP1"][2], 40.0, plates["CP2"][0], 41.0)
 
     # reach CP1 and CP2 from the p1 track
     stack(cell, 64.82, 64.0, "TopMetal1")
-    box(cell, "TopMetal1", cp1[0] + cp1[2] - 1.0, 63.18, cp2[0] + 1.0, 64.82)
-    box(cell, "Metal5", cp1[0] + cp1[2], 40.0, cp2[0], 41.0)
+    box(cell, "TopMetal1", plates["CP1"][2] - 1.0, 63.18, plates["CP2"][0] + 1.0, 64.82)
 
     # reach CC1 and CC2 from the gate track and the vout spine
     gate_y = group[0]["gate"]
     stack(cell, 64.6, gate_y, "TopMetal1")
-    box(cell, "TopMetal1", cc1[0] + cc1[2] - 1.0, gate_y - 0.82, cc2[0] + 1.0, gate_y + 0.82)
-    box(cell, "Metal5", cc1[0] + cc1[2], 110.0, cc2[0], 111.0)
+    box(cell, "TopMetal1", plates["CC1"][2] - 1.0, gate_y - 0.82, plates["CC2"][0] + 1.0, gate_y + 0.82)
+    box(cell, "Metal5", plates["CC1"][2], 110.0, plates["CC2"][0], 111.0)
     stack(cell, VOUT_SPINE, 100.0, "Metal5")
 
     # label the ports
