@@ -43,12 +43,12 @@ C {lab_pin.sym} 780 -150 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 820 -120 0 0 {name=l19 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 820 -150 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {unit of the ib diode} 850 -175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -150 0 0 {name=MT l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -150 0 0 {name=MT l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -180 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 -150 0 0 {name=l22 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1020 -120 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 -150 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {tail, 1 unit (1 uA)} 1050 -175 0 0 0.2 0.2 {}
+T {tail, 3 units (3 uA), with the bleed raised the loop can follow a supply edge} 1050 -175 0 0 0.2 0.2 {}
 T {adaptive tail} 1250 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -150 0 0 {name=ML l=2u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -180 0 0 {name=l25 sig_type=std_logic lab=vdd}
@@ -138,22 +138,24 @@ C {lab_pin.sym} 400 610 0 0 {name=l77 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 670 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {2 pF, holds inn against tail coupling} 430 630 0 0 0.2 0.2 {}
 T {start-up and off-state pull-up} 0 760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 860 0 0 {name=MK l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 860 0 0 {name=MK l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 860 0 0 {name=l80 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 890 0 0 {name=l81 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 20 860 0 0 {name=l82 sig_type=std_logic lab=vdd}
-T {0.25 uA into CKN, kn slews 0.05 V/us} 50 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 860 0 0 {name=CKN model=cap_cmim w=57.74e-6 l=57.74e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 200 830 0 0 {name=l83 sig_type=std_logic lab=kn}
-C {lab_pin.sym} 200 890 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {5 pF ramp timer} 230 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 860 0 0 {name=MPU l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1 uA, holds kn at vdd whenever ib flows} 50 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 860 0 0 {name=MKD l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 830 0 0 {name=l83 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 180 860 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 890 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 860 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {under 0.4 uA, pulls kn low only while ib is absent} 250 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 860 0 0 {name=MPU l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 830 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 860 0 0 {name=l86 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 420 890 0 0 {name=l87 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 860 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {holds the pass device off while unbiased and while vdd outruns kn} 450 835 0 0 0.2 0.2 {}
+T {weak, holds the pass device off while the amplifier is unbiased, off once ib flows} 450 835 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 860 0 0 {name=MS l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 830 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 860 0 0 {name=l90 sig_type=std_logic lab=ib}
@@ -207,34 +209,12 @@ C {lab_pin.sym} 2220 830 0 0 {name=l121 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2180 860 0 0 {name=l122 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 2220 890 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 860 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {lets go near 0.9 V out} 2250 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 860 0 0 {name=MIP l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 830 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 860 0 0 {name=l126 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2420 890 0 0 {name=l127 sig_type=std_logic lab=snb}
-C {lab_pin.sym} 2420 860 0 0 {name=l128 sig_type=std_logic lab=vdd}
-T {1 uA inverter load} 2450 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 860 0 0 {name=MIN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 830 0 0 {name=l129 sig_type=std_logic lab=snb}
-C {lab_pin.sym} 2580 860 0 0 {name=l130 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 2620 890 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 860 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {inverts sn} 2650 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 860 0 0 {name=MPK l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 830 0 0 {name=l133 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2780 860 0 0 {name=l134 sig_type=std_logic lab=snb}
-C {lab_pin.sym} 2820 890 0 0 {name=l135 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 2820 860 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {mutes the pull-up until the start-up lets go} 2850 835 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3100 860 0 0 {name=CSNB model=cap_cmim w=8.2e-6 l=8.2e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 3100 830 0 0 {name=l161 sig_type=std_logic lab=snb}
-C {lab_pin.sym} 3100 890 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {0.1 pF, the mute lets go over tens of ns, not in one step} 3130 850 0 0 0.2 0.2 {}
+T {lets go near 0.9 V out, so the loop start-up acts at power-on only} 2250 835 0 0 0.2 0.2 {}
 T {output bleed} 0 980 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1080 0 0 {name=RB0 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1050 0 0 {name=l137 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 1110 0 0 {name=l138 sig_type=std_logic lab=bl1}
-T {12 x 5.2k, 19 uA, raises the no-load pole} 30 1070 0 0 0.2 0.2 {}
+T {4 x 5.2k, 58 uA, raises the no-load pole to about 2 MHz for a faster loop at light load} 30 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 120 1080 0 0 {name=RB1 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 1050 0 0 {name=l139 sig_type=std_logic lab=bl1}
 C {lab_pin.sym} 120 1110 0 0 {name=l140 sig_type=std_logic lab=bl2}
@@ -245,37 +225,45 @@ C {lab_pin.sym} 240 1110 0 0 {name=l142 sig_type=std_logic lab=bl3}
 T {unit} 270 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 360 1080 0 0 {name=RB3 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 1050 0 0 {name=l143 sig_type=std_logic lab=bl3}
-C {lab_pin.sym} 360 1110 0 0 {name=l144 sig_type=std_logic lab=bl4}
+C {lab_pin.sym} 360 1110 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {unit} 390 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 1080 0 0 {name=RB4 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 1050 0 0 {name=l145 sig_type=std_logic lab=bl4}
-C {lab_pin.sym} 480 1110 0 0 {name=l146 sig_type=std_logic lab=bl5}
-T {unit} 510 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1080 0 0 {name=RB5 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1050 0 0 {name=l147 sig_type=std_logic lab=bl5}
-C {lab_pin.sym} 600 1110 0 0 {name=l148 sig_type=std_logic lab=bl6}
-T {unit} 630 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 1080 0 0 {name=RB6 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1050 0 0 {name=l149 sig_type=std_logic lab=bl6}
-C {lab_pin.sym} 720 1110 0 0 {name=l150 sig_type=std_logic lab=bl7}
-T {unit} 750 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1080 0 0 {name=RB7 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1050 0 0 {name=l151 sig_type=std_logic lab=bl7}
-C {lab_pin.sym} 840 1110 0 0 {name=l152 sig_type=std_logic lab=bl8}
-T {unit} 870 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 1080 0 0 {name=RB8 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 1050 0 0 {name=l153 sig_type=std_logic lab=bl8}
-C {lab_pin.sym} 960 1110 0 0 {name=l154 sig_type=std_logic lab=bl9}
-T {unit} 990 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 1080 0 0 {name=RB9 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 1050 0 0 {name=l155 sig_type=std_logic lab=bl9}
-C {lab_pin.sym} 1080 1110 0 0 {name=l156 sig_type=std_logic lab=bl10}
-T {unit} 1110 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1080 0 0 {name=RB10 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1050 0 0 {name=l157 sig_type=std_logic lab=bl10}
-C {lab_pin.sym} 1200 1110 0 0 {name=l158 sig_type=std_logic lab=bl11}
-T {unit} 1230 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1320 1080 0 0 {name=RB11 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 1050 0 0 {name=l159 sig_type=std_logic lab=bl11}
-C {lab_pin.sym} 1320 1110 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {unit} 1350 1070 0 0 0.2 0.2 {}
+T {supply feed-forward} 0 1220 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CP1 model=cap_cmim w=48.3e-6 l=48.3e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 0 1290 0 0 {name=l165 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 0 1350 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {3.5 pF, a rising vdd draws C dV/dt through MP1, so MP1O lifts the gate with the supply} 30 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1320 0 0 {name=CP2 model=cap_cmim w=48.3e-6 l=48.3e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 200 1290 0 0 {name=l167 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 200 1350 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {7 pF with CP1, 0.8 of the gate's Miller load, more costs phase margin at no load} 230 1310 0 0 0.2 0.2 {}
+T {soft start} 0 1460 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=M2S l=1u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l169 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 1560 0 0 {name=l170 sig_type=std_logic lab=ss}
+C {lab_pin.sym} 20 1590 0 0 {name=l171 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 20 1560 0 0 {name=l172 sig_type=std_logic lab=tail}
+T {third input beside M2A and M2B, the reference seen is the lower of inn and ss} 50 1535 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1560 0 0 {name=MSSC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 1560 0 0 {name=l174 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 220 1590 0 0 {name=l175 sig_type=std_logic lab=ss}
+C {lab_pin.sym} 220 1560 0 0 {name=l176 sig_type=std_logic lab=vdd}
+T {1/32 of the pull-up current charges CSS, so ss rises only as fast as the loop lets the output follow} 250 1535 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1560 0 0 {name=CSS model=cap_cmim w=51.64e-6 l=51.64e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 400 1530 0 0 {name=l177 sig_type=std_logic lab=ss}
+C {lab_pin.sym} 400 1590 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {4 pF, ss passes vctat 10 to 30 us after the ramp} 430 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1560 0 0 {name=MSCL l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 0 {name=l179 sig_type=std_logic lab=ss}
+C {lab_pin.sym} 580 1560 0 0 {name=l180 sig_type=std_logic lab=ss}
+C {lab_pin.sym} 620 1590 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1560 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {clamps ss near one threshold, at least 0.28 V above vctat in use, so M2S is off} 650 1535 0 0 0.2 0.2 {}
+T {dropout clamp} 0 1700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MAS l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l183 sig_type=std_logic lab=vout}
+C {lab_pin.sym} -20 1800 0 0 {name=l184 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 1830 0 0 {name=l185 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 20 1800 0 0 {name=l186 sig_type=std_logic lab=vdd}
+T {4 ib units referred to vout, 4 uA at zero headroom and falling e-fold per 35 mV of headroom, off above 0.3 V} 50 1775 0 0 0.2 0.2 {}
+T {lifts the gate when vdd drops below vout plus a few nVT, so a supply dip does not leave the pass device fully on} 50 1825 0 0 0.2 0.2 {}
