@@ -5,8 +5,9 @@ start-up from a 10 us supply ramp, then a dip to 1.0 V
 
 * The dc value is the supply that the expected operating point is solved at. The
 * transient starts from the pwl's 0 V, so the circuit must start by itself.
+* Cases 0 and 1 run at no load, 2 and 3 at 5 mA, each without and with 100 pF.
 .param case=0
-.param cext={1e-15 + case*100e-12} rload={1e9 - case*(1e9 - 240)}
+.param cext={1e-15 + (case - 2*floor(case/2))*100e-12} rload={1e9 - floor(case/2)*(1e9 - 240)}
 Vsupply supply 0 dc {vdd} pwl(0 0 5u 0 15u {vdd} 200u {vdd} 210u 1.0 230u 1.0 240u {vdd} 420u {vdd})
 Rload vout 0 {rload}
 Cext vout 0 {cext}

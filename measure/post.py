@@ -24,6 +24,16 @@ RETURN = (230e-6, 240e-6)
 DIP_START = 200e-6
 RECORD_END = 420e-6
 
+STARTUP_CASES = (0, 1, 2, 3)
+
+# line step timing, as in benches/line_step.sp: each edge's window runs from
+# its start to the next change of the supply
+LINE_STEP_CASES = (0, 1, 2, 3)
+LINE_STEP_EDGES = ((20e-6, 120e-6), (120e-6, 220e-6), (300e-6, 390e-6), (390e-6, 480e-6))
+LINE_STEP_HELD = (10e-6, 20e-6)
+SETTLED_WINDOW = 5e-6
+REGULATED = 1e-2
+
 LOOP_CODES = (0, 8, 15)
 LOOP_CAPACITANCES = ("1f", "100p")
 
@@ -60,16 +70,25 @@ def load_step(place):
             print(f"settle_us = {1e6 * settle:.3f}")
 
 
+def expected_output(path, low=0.5, high=2.0):
+    """The one operating-point output that a deck wrote to path."""
+    text = path.read_text().split()
+    if len(text) != 1:
+        raise MeasurementError(f"{path.parent.name}/{path.name} holds {text!r}, not one number")
+    try:
+        expected = float(text[0])
+    except ValueError:
+        raise MeasurementError(f"{path.parent.name}/{path.name} holds {text[0]!r}, not a number") from None
+    if not low < expected < high:
+        raise MeasurementError(f"the operating point gives {expected:g} V, not a regulated output")
+    return expected
+
+
 def startup(place):
-    for case in (0, 1):
+    for case in STARTUP_CASES:
         data = read_wrdata(place / f"case_{case}" / "startup.txt", ["v(vout)"])
         t, v = data["time"], data["v(vout)"]
-        text = (place / f"case_{case}" / "startup_expected.txt").read_text().split()
-        if len(text) != 1:
-            raise MeasurementError(f"case_{case}/startup_expected.txt holds {text!r}, not one number")
-        expected = float(text[0])
-        if not 0.5 < expected < 2.0:
-            raise MeasurementError(f"the operating point gives {expected:g} V, not a regulated output")
+        expected = expected_output(place / f"case_{case}" / "startup_expected.txt")
         print(f"case {case}: expected output {expected:.5f} V")
 
         # the first ramp, then the recovery from the dip
@@ -81,6 +100,34 @@ def startup(place):
             print(f"settle_us = {1e6 * settle:.3f}")
             print(f"overshoot_pct = {over:.3f}")
             print(f"final_error_pct = {100 * abs(final - expected) / expected:.4f}")
+
+
+def line_step(place):
+    for case in LINE_STEP_CASES:
+        data = read_wrdata(place / f"case_{case}" / "line_step.txt", ["v(vout)"])
+        t, v = data["time"], data["v(vout)"]
+        expected = expected_output(place / f"case_{case}" / "line_step_expected.txt", 1.0, 1.4)
+
+        # The output must regulate with its full load before the first edge.
+        held = (t >= LINE_STEP_HELD[0]) & (t < LINE_STEP_HELD[1])
+        if np.count_nonzero(held) < 2:
+            raise MeasurementError(f"case {case}: the record has no points before the first edge")
+        error = np.max(np.abs(v[held] - expected)) / expected
+        if error > REGULATED:
+            raise MeasurementError(f"case {case}: the output is {100 * error:.2f} % from {expected:.4f} V before the first edge")
+        print(f"case {case}: regulated at {expected:.5f} V, within {100 * error:.3f} % before the first edge")
+
+        # deviation and settling after each edge, against the end of its window
+        for begin, end in LINE_STEP_EDGES:
+            settled = mean_over(t, v, end - SETTLED_WINDOW, end)
+            inside = (t >= begin) & (t < end)
+            if np.count_nonzero(inside) < 2:
+                raise MeasurementError(f"case {case}: no points between {begin:g} and {end:g} s")
+            deviation = np.max(np.abs(v[inside] - settled))
+            settle = settling_time(t[inside], v[inside], settled, begin, relative=1e-2)
+            print(f"edge at {1e6 * begin:g} us: settled at {settled:.5f} V")
+            print(f"deviation_mv = {1e3 * deviation:.3f}")
+            print(f"settle_us = {1e6 * settle:.3f}")
 
 
 def loop(place):
@@ -130,7 +177,8 @@ def dropout(place):
     print(f"pair_margin_mv = {min(printed(low, 'sense_margin_mv'), printed(low, 'ctat_margin_mv')):.1f}")
 
 
-BENCHES = {"dropout": dropout, "load_step": load_step, "startup": startup, "loop": loop, "noise": noise}
+BENCHES = {"dropout": dropout, "load_step": load_step, "startup": startup, "line_step": line_step, "loop": loop,
+           "noise": noise}
 
 
 def main():

@@ -24,7 +24,7 @@ def startup_record(expected, peak_at_return, stuck=False):
 
 
 def run_startup(tmp_path, capsys, **record):
-    for case in (0, 1):
+    for case in post.STARTUP_CASES:
         time, vout = startup_record(1.2, **record)
         (tmp_path / f"case_{case}").mkdir()
         write_table(tmp_path / f"case_{case}" / "startup.txt", ["time", "v(vout)"], [time, vout])
@@ -42,9 +42,10 @@ def run_startup(tmp_path, capsys, **record):
 def test_startup_counts_the_overshoot_on_the_returning_ramp(tmp_path, capsys):
     print("checking a 7 % peak that ends 5 us after the dip's ramp")
     figures = run_startup(tmp_path, capsys, peak_at_return=1.07)
-    assert figures["overshoot_pct"][1] == pytest.approx(7.0, abs=0.01)
-    assert figures["overshoot_pct"][0] == pytest.approx(0.0, abs=1e-9)
-    assert figures["settle_us"][1] == pytest.approx(5.0, abs=0.05)
+    assert len(figures["overshoot_pct"]) == 2 * len(post.STARTUP_CASES)
+    assert figures["overshoot_pct"][1::2] == pytest.approx([7.0] * 4, abs=0.01)
+    assert figures["overshoot_pct"][0::2] == pytest.approx([0.0] * 4, abs=1e-9)
+    assert figures["settle_us"][1::2] == pytest.approx([5.0] * 4, abs=0.05)
 
 
 def test_startup_that_sticks_fails_both_rows(tmp_path, capsys):
@@ -57,7 +58,7 @@ def test_startup_that_sticks_fails_both_rows(tmp_path, capsys):
 def test_startup_rejects_a_garbled_expected_value(tmp_path):
     print("checking that a garbled operating point fails")
     time, vout = startup_record(1.2, 1.0)
-    for case in (0, 1):
+    for case in post.STARTUP_CASES:
         (tmp_path / f"case_{case}").mkdir()
         write_table(tmp_path / f"case_{case}" / "startup.txt", ["time", "v(vout)"], [time, vout])
         (tmp_path / f"case_{case}" / "startup_expected.txt").write_text("1.2 1.3\n")
@@ -89,3 +90,98 @@ def test_dropout_needs_both_runs(tmp_path):
     write_dropout(tmp_path, "3.3", 1.2, 5e-6)
     with pytest.raises(FileNotFoundError):
         post.dropout(tmp_path)
+
+
+def test_startup_needs_every_load_case(tmp_path):
+    print("checking that a missing 5 mA case fails")
+    time, vout = startup_record(1.2, 1.0)
+    for case in (0, 1, 2):
+        (tmp_path / f"case_{case}").mkdir()
+        write_table(tmp_path / f"case_{case}" / "startup.txt", ["time", "v(vout)"], [time, vout])
+        (tmp_path / f"case_{case}" / "startup_expected.txt").write_text("1.2\n")
+    with pytest.raises(FileNotFoundError):
+        post.startup(tmp_path)
+
+
+def line_step_record(expected, bumps=(), held_error=0.0):
+    """A line-step record at expected, with (start, height, length) bumps after edges.
+
+    Each bump rises at once to its height and decays linearly to zero over its length.
+    """
+    time = np.linspace(0, 480e-6, 96001)
+    vout = np.full_like(time, expected)
+    vout[(time >= 10e-6) & (time <= 20e-6)] += held_error
+    for start, height, length in bumps:
+        inside = (time >= start) & (time < start + length)
+        vout[inside] += height * (1 - (time[inside] - start) / length)
+    return time, vout
+
+
+def run_line_step(tmp_path, capsys, records, expected="1.2\n"):
+    for case, (time, vout) in zip(post.LINE_STEP_CASES, records):
+        (tmp_path / f"case_{case}").mkdir()
+        write_table(tmp_path / f"case_{case}" / "line_step.txt", ["time", "v(vout)"], [time, vout])
+        (tmp_path / f"case_{case}" / "line_step_expected.txt").write_text(expected)
+    post.line_step(tmp_path)
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+def test_line_step_gives_each_edge_its_own_figures(tmp_path, capsys):
+    print("checking an 80 mV rise after the first edge and a 30 mV dip after the fourth")
+    bumps = ((20e-6, 0.080, 12e-6), (390e-6, -0.030, 4e-6))
+    records = [line_step_record(1.2, bumps)] + [line_step_record(1.2)] * 3
+    figures = run_line_step(tmp_path, capsys, records)
+    assert len(figures["deviation_mv"]) == 4 * len(post.LINE_STEP_EDGES)
+    assert figures["deviation_mv"][:4] == pytest.approx([80.0, 0.0, 0.0, 30.0], abs=0.05)
+
+    # 12 mV is 1 % of 1.2 V: the 80 mV ramp falls to 12 mV after 0.85 of 12 us, the 30 mV one after 0.6 of 4 us
+    assert figures["settle_us"][:4] == pytest.approx([10.2, 0.0, 0.0, 2.4], abs=0.02)
+    assert max(figures["deviation_mv"][4:]) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("rise, dip", [(0.060, -0.045), (0.045, -0.060)])
+def test_line_step_takes_the_larger_excursion_either_way(tmp_path, capsys, rise, dip):
+    print(f"checking a {1e3 * rise:.0f} mV rise and a {1e3 * -dip:.0f} mV dip after the same edge")
+    bumps = ((300e-6, rise, 2e-6), (303e-6, dip, 2e-6))
+    records = [line_step_record(1.2, bumps)] * 4
+    figures = run_line_step(tmp_path, capsys, records)
+    assert figures["deviation_mv"][2] == pytest.approx(60.0, abs=0.05)
+    assert figures["deviation_mv"][3] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_step_fails_an_output_that_does_not_regulate_first(tmp_path, capsys):
+    print("checking that an output 2 % off before the first edge fails")
+    records = [line_step_record(1.2, held_error=0.024)] + [line_step_record(1.2)] * 3
+    with pytest.raises(MeasurementError):
+        run_line_step(tmp_path, capsys, records)
+
+
+def test_line_step_fails_a_dead_operating_point(tmp_path, capsys):
+    print("checking that an operating point near 0 V fails")
+    records = [line_step_record(0.004)] * 4
+    with pytest.raises(MeasurementError):
+        run_line_step(tmp_path, capsys, records, expected="0.004\n")
+
+
+def test_line_step_rejects_a_garbled_operating_point(tmp_path, capsys):
+    print("checking that a garbled operating point fails")
+    records = [line_step_record(1.2)] * 4
+    with pytest.raises(MeasurementError):
+        run_line_step(tmp_path, capsys, records, expected="1.2 volts\n")
+
+
+def test_line_step_needs_every_case(tmp_path, capsys):
+    print("checking that a missing case fails")
+    time, vout = line_step_record(1.2)
+    for case in post.LINE_STEP_CASES[:-1]:
+        (tmp_path / f"case_{case}").mkdir()
+        write_table(tmp_path / f"case_{case}" / "line_step.txt", ["time", "v(vout)"], [time, vout])
+        (tmp_path / f"case_{case}" / "line_step_expected.txt").write_text("1.2\n")
+    with pytest.raises(FileNotFoundError):
+        post.line_step(tmp_path)
+

@@ -1,0 +1,32 @@
+supply steps across the range and at mid-range while regulating
+
+.include fixture.spice
+.option method=gear reltol=1e-4
+
+* Cases 0 and 1 run at 0.1 mA, 2 and 3 at 5 mA, each without and with 100 pF.
+* The supply rests at 1.6 V, steps to 3.6 V and back in 10 us, moves to 2.35 V,
+* then steps to 2.85 V and back in 1 us. The dc value is the operating point.
+.param case=0
+.param iload={1e-4 + floor(case/2)*(5e-3 - 1e-4)} cext={1e-15 + (case - 2*floor(case/2))*100e-12}
+Vsupply supply 0 dc 1.6 pwl(0 1.6 20u 1.6 30u 3.6 120u 3.6 130u 1.6 220u 1.6 230u 2.35 300u 2.35 301u 2.85 390u 2.85 391u 2.35 480u 2.35)
+* The VCO's current falls away below 0.3 V, so that a solve which lands with the
+* pass device off can't pull VOUT far below ground.
+Bload vout 0 i={iload}*min(max(v(vout)/0.3,0),1)
+Cext vout 0 {cext}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* regulated output with the full load at 1.6 V
+op
+let expected = v(vout)
+print expected
+echo "$&expected" > line_step_expected.txt
+
+save v(vout) v(vdd)
+tran 20n 480u
+wrdata line_step.txt v(vout) v(vdd)
+.endc
+.end
