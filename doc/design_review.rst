@@ -132,3 +132,37 @@ Second review
      - rail_core has two ports, vout (pass device) and fb (ladder top, CTAT supply and
        feed-forward capacitor). cuneo_rail joins them through the loop probe.
      - loop and loop_schematic.
+
+Review of the first transistor cut
+----------------------------------
+
+The landed circuit was read as netlists and run in cases that the benches did not
+hold. The rows below are those that concern the error amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Code 8 at tt, VDD stepped from 1.8 to 3.6 V in 10 us while regulating: VOUT
+       fell to about 0 V at 0.1 mA and undershot by 108 mV at 5 mA. The rate timer
+       let MPU pull the gate up with about 19 uA against 1 to 2 uA of amplifier drive.
+     - high
+     - The timer is gone, and MPU acts only while ib is absent. The bleed (58 uA), a
+       3 uA tail and 7 pF of supply feed-forward on the pull-up mirror let the gate
+       follow the supply.
+     - line_step at every corner: 1.6 to 3.6 V and back in 10 us, 2.35 to 2.85 V and
+       back in 1 us, 0.1 and 5 mA, 0 and 100 pF.
+   * - RV2
+     - startup_overshoot missed: 22.0 % on the recovery from the VDD dip at tt, 11.6 %
+       on the first ramp at ff_hot with 5 mA and 100 pF.
+     - high
+     - A soft start of the reference seen by the amplifier (M2S, ss) in place of the
+       pull-up mute, and a dropout clamp (MAS) that keeps the pass device out of full
+       conduction while VDD is below VOUT plus a few nVT.
+     - startup at every corner, first ramp and dip, 0 and 5 mA, 0 and 100 pF.
