@@ -155,8 +155,9 @@ cases that the benches did not hold. Each case below was reproduced or recompute
        let MPU pull the gate up with about 19 uA against the 1 to 2 uA that the
        amplifier pulls down at light load.
      - high
-     - Every start-up and hold-off circuit acts at power-on only, and the push-pull
-       stage moves the gate with the supply.
+     - The timer is gone, and MPU acts only while ib is absent. The bleed (58 uA), a
+       3 uA tail and 7 pF of supply feed-forward on the pull-up mirror let the gate
+       follow the supply.
      - line_step at every corner: 1.6 to 3.6 V and back with 10 us edges, 0.5 V in
        1 us at mid-range, 0.1 and 5 mA, 0 and 100 pF (rows line_step_deviation and
        line_step_settle).
@@ -164,7 +165,9 @@ cases that the benches did not hold. Each case below was reproduced or recompute
      - startup_overshoot missed: 22.0 % on the recovery from the VDD dip at tt, and
        11.6 % on the first ramp at ff_hot with 5 mA and 100 pF.
      - high
-     - A continuous action limits the overshoot instead of an on-off detector.
+     - A soft start of the reference seen by the amplifier (M2S, ss) in place of the
+       pull-up mute, and a dropout clamp (MAS) that keeps the pass device out of full
+       conduction while VDD is below VOUT plus a few nVT.
      - startup at every corner, first ramp and dip, at 0 and 5 mA with 0 and
        100 pF.
    * - RV3
