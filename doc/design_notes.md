@@ -64,3 +64,7 @@ The psrr, noise, loop and iq benches read a figure from an operating point that 
 ## Noise ranking
 
 ngspice's per-instance totals are wrong for the kit's compiled devices (MPM2 read 5,262 uV against a 160 uV total at tt). The noise bench now ranks each device by the root-sum-square of its own sources and fails unless all devices add up to the total within 1 %. At tt they add up to 159.53 uVrms exactly, and the largest are the PTAT source's PMOS mirror MPM1 and MPM2 (80.1 and 80.0 uVrms), its sink degeneration resistors XRD1 and XRD2 (42.4 uVrms each), the pair unit MNU0 (38.9 uVrms), and R3 and the sink's other degeneration resistors (25.7 uVrms each) (`signoff sim signoff/cuneo_rail.toml noise --corner tt`). The stretch row stays open.
+
+## The drawn core
+
+The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench, with tap 8 held on and 5 mA and 200 pF on the output, gives 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and meets the row at tt. Tap 8 is the untrimmed output. With VCTAT a fixed fraction of an NMOS threshold, zero slope over temperature puts the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moves by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner. The trim takes this out (the whole IP's function rows, trimmed at the corner, are met), but the core alone at a fixed tap can't hold ±30 mV across process with this generator. A CTAT generator whose fraction tracks the process, or a PTAT term that rises as the threshold falls, would be needed. No attempt has been made yet, and the row stands in signoff/pending.
