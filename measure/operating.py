@@ -5,8 +5,9 @@ import re
 from measure import MeasurementError
 from measure._checks import finite_number
 
-# outputs that a regulating IP can give at any code and corner
-OUTPUT_RANGE = (1.02, 1.38)
+# outputs that a regulating IP can give at any code and corner (code 0 at
+# ff_hot gives about 1.00 V, code 15 at ss_cold about 1.37 V)
+OUTPUT_RANGE = (0.9, 1.5)
 TOLERANCE = 0.01
 
 

@@ -51,3 +51,8 @@ def test_missing_or_garbled_lines_fail():
         regulated(log(1.2, 0, 0) + "op_vout = 1.2\n", 1.2)
     with pytest.raises(MeasurementError, match="not a number"):
         regulated("op_vout = high\nop_iload = 0\nop_iset = 0\n", 1.2)
+
+
+def test_lowest_code_at_the_fast_corner_regulates():
+    print("checking code 0 at ff_hot, which regulates near 1.00 V")
+    assert regulated(log(1.0011, 5e-3, 5e-3), 1.0011)[0] == pytest.approx(1.0011)

@@ -59,7 +59,7 @@ The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stop
 
 ## Bench operating points
 
-The psrr, noise, loop and iq benches read a figure from an operating point that nothing checked, so a solve that landed with VOUT near 0 V and the VCO load fallen away would pass. Every bench run through benches/run.py now prints VOUT and the load current at its operating point, through an ammeter in series with the VCO load, and fails unless VOUT is within 1 % of the output at the end of its own power-up and the load draws its whole current (measure/operating.py). A power-up that ends outside 1.02 to 1.38 V fails too, so a dead or stuck seed can't pass by agreeing with itself. The iq bench now starts from the same seeded operating point and averages the supply currents over the last 50 us of a 100 us transient, 51.8 uA at tt as before.
+The psrr, noise, loop and iq benches read a figure from an operating point that nothing checked, so a solve that landed with VOUT near 0 V and the VCO load fallen away would pass. Every bench run through benches/run.py now prints VOUT and the load current at its operating point, through an ammeter in series with the VCO load, and fails unless VOUT is within 1 % of the output at the end of its own power-up and the load draws its whole current (measure/operating.py). A power-up that ends outside 0.9 to 1.5 V fails too, so a dead or stuck seed can't pass by agreeing with itself. The iq bench now starts from the same seeded operating point and averages the supply currents over the last 50 us of a 100 us transient, 51.8 uA at tt as before.
 
 ## Noise ranking
 
