@@ -8,7 +8,7 @@ supply steps across the range and at mid-range while regulating
 * then steps to 2.85 V and back in 1 us. The dc value is the operating point.
 .param case=0
 .param iload={1e-4 + floor(case/2)*(5e-3 - 1e-4)} cext={1e-15 + (case - 2*floor(case/2))*100e-12}
-Vsupply supply 0 dc 1.6 pwl(0 1.6 20u 1.6 30u 3.6 120u 3.6 130u 1.6 220u 1.6 230u 2.35 300u 2.35 301u 2.85 390u 2.85 391u 2.35 480u 2.35)
+Vsupply supply 0 dc 1.6 pwl(0 1.6 20u 1.6 30u 3.6 130u 3.6 140u 1.6 240u 1.6 250u 2.35 290u 2.35 291u 2.85 395u 2.85 396u 2.35 500u 2.35)
 Vcurrent current 0 {iload}
 * VCO load through an ammeter, its current falling away below 0.3 V
 Vload vout load 0
@@ -31,7 +31,7 @@ print expected
 echo "$&expected" > line_step_expected.txt
 
 save v(vout) v(vdd)
-tran 20n 480u
+tran 100n 500u
 wrdata line_step.txt v(vout) v(vdd)
 .endc
 .end

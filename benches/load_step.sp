@@ -28,11 +28,11 @@ save v(vout)
 * run without and with the largest external capacitance
 alterparam cext=1f
 reset
-tran 10n 110u
+tran 50n 110u
 wrdata load_step_0.txt v(vout)
 alterparam cext=100p
 reset
-tran 10n 110u
+tran 50n 110u
 wrdata load_step_1.txt v(vout)
 .endc
 .end

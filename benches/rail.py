@@ -171,9 +171,8 @@ def settled(code, points, name):
     """Vout at each (vdd, temp, load) point with the code held, from one transient a temperature.
 
     Each transient powers up at the highest supply, then steps the supply down
-    and the load across, and reads the output at the end of each dwell. The
-    supply only falls, because a fast rise trips the start-up's rate detector,
-    which holds the pass device off.
+    and the load across, and reads the output at the end of each dwell.
+    Supply edges in either direction are the line_step bench's matter.
     """
     folder = Path(environment("SIGNOFF_DIR"))
     found = {}

@@ -8,7 +8,7 @@ start-up from a 10 us supply ramp, then a dip to 1.0 V
 * Cases 0 and 1 run at no load, 2 and 3 at 5 mA, each without and with 100 pF.
 .param case=0
 .param cext={1e-15 + (case - 2*floor(case/2))*100e-12} iload={floor(case/2)*5m}
-Vsupply supply 0 dc {vdd} pwl(0 0 5u 0 15u {vdd} 200u {vdd} 210u 1.0 230u 1.0 240u {vdd} 420u {vdd})
+Vsupply supply 0 dc {vdd} pwl(0 0 5u 0 15u {vdd} 130u {vdd} 140u 1.0 160u 1.0 170u {vdd} 290u {vdd})
 Vcurrent current 0 {iload}
 * VCO load through an ammeter, its current falling away below 0.3 V
 Vload vout load 0
@@ -33,7 +33,7 @@ let expected = v(vout)
 print expected
 echo "$&expected" > startup_expected.txt
 save v(vout) v(vdd)
-tran 20n 420u
+tran 100n 290u
 wrdata startup.txt v(vout) v(vdd)
 .endc
 .end

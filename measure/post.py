@@ -20,16 +20,16 @@ FINAL_WINDOW = 2e-6
 # start-up timing, as in benches/startup.sp: overshoot counts from the start
 # of each rising ramp, settling from its end
 RAMP = (5e-6, 15e-6)
-RETURN = (230e-6, 240e-6)
-DIP_START = 200e-6
-RECORD_END = 420e-6
+RETURN = (160e-6, 170e-6)
+DIP_START = 130e-6
+RECORD_END = 290e-6
 
 STARTUP_CASES = (0, 1, 2, 3)
 
 # line step timing, as in benches/line_step.sp: each edge's window runs from
 # its start to the next change of the supply
 LINE_STEP_CASES = (0, 1, 2, 3)
-LINE_STEP_EDGES = ((20e-6, 120e-6), (120e-6, 220e-6), (300e-6, 390e-6), (390e-6, 480e-6))
+LINE_STEP_EDGES = ((20e-6, 130e-6), (130e-6, 240e-6), (290e-6, 395e-6), (395e-6, 500e-6))
 LINE_STEP_HELD = (10e-6, 20e-6)
 SETTLED_WINDOW = 5e-6
 REGULATED = 1e-2

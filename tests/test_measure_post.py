@@ -17,8 +17,9 @@ def startup_record(expected, peak_at_return, stuck=False):
     """A start-up and dip record with a known overshoot after the return ramp."""
     time = np.linspace(0, post.RECORD_END, 42001)
     vout = np.where(time < 15e-6, expected * time / 15e-6, expected)
-    vout = np.where((time > post.DIP_START) & (time < 235e-6), 0.9, vout)
-    bump = (time >= 235e-6) & (time <= 245e-6)
+    returned = post.RETURN[0] + 5e-6
+    vout = np.where((time > post.DIP_START) & (time < returned), 0.9, vout)
+    bump = (time >= returned) & (time <= returned + 10e-6)
     vout = np.where(bump, expected * peak_at_return, vout)
     if stuck:
         vout = np.full_like(time, 0.004)
@@ -152,7 +153,7 @@ def line_step_record(expected, bumps=(), held_error=0.0):
 
     Each bump rises at once to its height and decays linearly to zero over its length.
     """
-    time = np.linspace(0, 480e-6, 96001)
+    time = np.linspace(0, 500e-6, 100001)
     vout = np.full_like(time, expected)
     vout[(time >= 10e-6) & (time <= 20e-6)] += held_error
     for start, height, length in bumps:
@@ -177,7 +178,7 @@ def run_line_step(tmp_path, capsys, records, expected="1.2\n"):
 
 def test_line_step_gives_each_edge_its_own_figures(tmp_path, capsys):
     print("checking an 80 mV rise after the first edge and a 30 mV dip after the fourth")
-    bumps = ((20e-6, 0.080, 12e-6), (390e-6, -0.030, 4e-6))
+    bumps = ((20e-6, 0.080, 12e-6), (395e-6, -0.030, 4e-6))
     records = [line_step_record(1.2, bumps)] + [line_step_record(1.2)] * 3
     figures = run_line_step(tmp_path, capsys, records)
     assert len(figures["deviation_mv"]) == 4 * len(post.LINE_STEP_EDGES)
@@ -191,7 +192,7 @@ def test_line_step_gives_each_edge_its_own_figures(tmp_path, capsys):
 @pytest.mark.parametrize("rise, dip", [(0.060, -0.045), (0.045, -0.060)])
 def test_line_step_takes_the_larger_excursion_either_way(tmp_path, capsys, rise, dip):
     print(f"checking a {1e3 * rise:.0f} mV rise and a {1e3 * -dip:.0f} mV dip after the same edge")
-    bumps = ((300e-6, rise, 2e-6), (303e-6, dip, 2e-6))
+    bumps = ((290e-6, rise, 2e-6), (293e-6, dip, 2e-6))
     records = [line_step_record(1.2, bumps)] * 4
     figures = run_line_step(tmp_path, capsys, records)
     assert figures["deviation_mv"][2] == pytest.approx(60.0, abs=0.05)
