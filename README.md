@@ -36,28 +36,32 @@ where a threshold-referenced CTAT generator, supplied from the output, holds the
 
 ## Results
 
-Every figure below was simulated on the schematic netlist with estimated wire loads, because the core is not drawn yet. They come from one `signoff run signoff/cuneo_rail.toml`, made by `.ci/run` on clean clones of commits 6f803c7 and bbbf54d, which gave the same figure for every row. That run covers tt (3.3 V, 27 C), ss_cold (ss, 1.6 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 3.6 V, 105 C, bcs), and 20 mismatch samples at each corner for the accuracy rows. It leaves its table in build/signoff/cuneo_rail/spec/. A single figure is the worst over the codes, loads and supplies that the row runs at that corner, and a range gives the least and the greatest.
+Every figure below was simulated on the schematic netlist with estimated wire loads, because the core is not drawn yet. The corners are tt (3.3 V, 27 C), ss_cold (ss, 1.6 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 3.6 V, 105 C, bcs). A single figure is the worst over the codes, loads and supplies that the row runs at that corner, and a range gives the least and the greatest.
+
+The error amplifier was changed after the last CI sign-off (supply feed-forward, soft start and dropout clamp in place of the rate timer, see doc/design_notes.md). The rows marked (sim) were rerun on commit c66bae6 with `signoff sim signoff/cuneo_rail.toml BENCH --corner CORNER`, one bench and corner at a time, with `--at` for the rows that have it. The other rows come from the earlier `signoff run signoff/cuneo_rail.toml`, made by `.ci/run` on clean clones of commits 6f803c7 and bbbf54d with 20 mismatch samples at each corner for the accuracy rows, and were not rerun after the change.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Output trimmed at the corner, 0 and 5 mA | 1.170 to 1.230 V | 1.1959 to 1.1998 V (code 8) | 1.2050 to 1.2122 V | 1.2012 to 1.2066 V |
 | Output after one trim at 27 C and 3.3 V, held over -40 to 105 C, 1.6 to 3.6 V, 0 to 5 mA, mean - 3 sigma | at least 1.170 V | 1.1691 V (not met) | 1.1647 V (not met) | 1.1711 V |
 | The same, mean + 3 sigma | at most 1.230 V | 1.2182 V | 1.2181 V | 1.2213 V |
-| Trim step | 12 to 20 mV | 17.23 to 17.84 mV | 17.75 to 17.94 mV | 16.36 to 17.62 mV |
-| Trim span below and above code 8 | at least 10 % | 11.81 / 10.14 % | 11.51 / 10.02 % | 12.17 / 10.23 % |
-| PSRR at 100 kHz, 5 mA, 1.8 to 3.6 V | at least 20 dB | 22.3 dB | 21.9 dB | 22.7 dB |
-| Load step 0.5 to 5 mA, undershoot | at most 100 mV | 38.5 mV | 37.2 mV | 44.3 mV |
-| Load step, settling to 0.1 % | at most 10 us | 2.54 us | 3.49 us | 2.65 us |
-| Output at 1.6 V against 3.3 V, 5 mA | at most 1 % | | 0.43 % | |
-| Phase margin at 0, 0.1 and 5 mA, codes 0, 8 and 15, 0 and 100 pF external | at least 45 degrees | 62.1 degrees | 66.8 degrees | 58.9 degrees |
-| Start-up from a 10 us ramp, settling to 1 % | at most 100 us | 40.8 us | 23.1 us | 30.8 us |
-| Start-up overshoot, first ramp and dip recovery | at most 5 % | 22.0 % (not met) | 8.0 % (not met) | 21.1 % (not met) |
+| Trim step (sim) | 12 to 20 mV | 17.23 to 17.85 mV | 17.73 to 17.94 mV | 16.36 to 17.62 mV |
+| Trim span below and above code 8 (sim) | at least 10 % | 11.81 / 10.14 % | 11.51 / 10.02 % | 12.17 / 10.23 % |
+| PSRR at 100 kHz, 5 mA, 1.8 to 3.6 V (sim) | at least 20 dB | 25.8 dB | 25.1 dB | 26.5 dB |
+| Load step 0.5 to 5 mA, undershoot (sim) | at most 100 mV | 31.3 mV | 31.6 mV | 34.9 mV |
+| Load step, settling to 0.1 % (sim) | at most 10 us | 2.99 us | 3.51 us | 2.44 us |
+| Output at 1.6 V against 3.3 V, 5 mA (sim) | at most 1 % | | 0.44 % | |
+| Phase margin at 0, 0.1 and 5 mA, codes 0, 8 and 15, 0 and 100 pF external (sim) | at least 45 degrees | 50.2 degrees | 55.2 degrees | 48.0 degrees |
+| Start-up from a 10 us ramp, settling to 1 %, 0 and 5 mA, 0 and 100 pF (sim) | at most 100 us | 7.45 us | 30.7 us | 0.92 us |
+| Start-up overshoot, first ramp and dip recovery, 0 and 5 mA, 0 and 100 pF (sim) | at most 5 % | 2.77 % | 0.79 % | 2.55 % |
+| Line step, deviation after each supply edge, 0.1 and 5 mA, 0 and 100 pF (sim) | at most 100 mV | 97.0 mV | 154.1 mV (not met) | 71.7 mV |
+| Line step, settling to 1 % from the start of each edge (sim) | at most 100 us | 10.6 us | 10.8 us | 10.6 us |
 | Start-up of the PTAT source and CTAT generator | at most 100 us | 1.73 us | 2.17 us | 1.23 us |
 | Temperature coefficient after trim, box method | at most 150 ppm/C | 42.6 ppm/C | | |
-| Quiescent current, no load | at most 120 uA | 51.8 uA | | |
+| Quiescent current, no load (sim) | at most 120 uA | 96.2 uA | | |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 160 uVrms (not met) | | |
 
-The accuracy row misses by a few millivolts at tt and ss_cold. Trimming to the nearest step of 17.5 mV leaves a residue that is uniform over the step and alone spends about 15 mV at 3 sigma, and 5 mA at 1.6 V lowers VOUT by another 4 to 9 mV. Rows that are not met, and parts of the specification not built yet, stand in signoff/pending with their reasons. CI prints that list.
+The line step misses at ss_cold on the falling 1 us edge at 0.1 mA (131.9 mV without and 154.1 mV with 100 pF), because a falling supply can only take away the pull-up's own current. The accuracy row misses by a few millivolts at tt and ss_cold. Trimming to the nearest step of 17.5 mV leaves a residue that is uniform over the step and alone spends about 15 mV at 3 sigma, and 5 mA at 1.6 V lowers VOUT by another 4 to 9 mV. Rows that are not met, and parts of the specification not built yet, stand in signoff/pending with their reasons. CI prints that list.
 
 ## Getting started
 
@@ -93,7 +97,7 @@ The leaf schematics were typed out as xschem files by short scripts during the d
 
 ## How the benches work
 
-A DC solve of the whole IP often leaves the working branch at the start-up paths, so every bench that needs an operating point first simulates a 150 us power-up of the same circuit and seeds the solve with its final node voltages, the trim logic and level shifters included (benches/poweron.py). A power-up that Gear integration stops at 200 ns steps is run once more at 50 ns, and the log says so. Each trim code needs its own power-up, because a DC solve seldom flips the level shifters' latches. The trim benches therefore apply each code before the supply comes up, as strapped pins are, and read VOUT at the end of a 100 us power-up. The trim search starts at code 8, jumps by the nominal step and walks until the nearest code tried has both neighbours tried. The accuracy, regulation and TC benches then hold that code and read VOUT from one transient for each temperature, which powers up at 3.6 V, steps the supply down to 3.3 and 1.6 V and the load between 0 and 5 mA, and fails if VOUT still moves by more than 0.1 mV at the end of a dwell. The VCO load is a current that falls away below 0.3 V, and its decoupling is the external capacitance. VDD and DVDD each have their pad and 10 pF of local decoupling.
+A DC solve of the whole IP often leaves the working branch at the start-up paths, so every bench that needs an operating point first simulates a 150 us power-up of the same circuit and seeds the solve with its final node voltages, the trim logic and level shifters included (benches/poweron.py). A power-up that Gear integration stops at 200 ns steps is run once more at 50 ns, and the log says so. Each trim code needs its own power-up, because a DC solve seldom flips the level shifters' latches. The trim benches therefore apply each code before the supply comes up, as strapped pins are, and read VOUT at the end of a 100 us power-up. The trim search starts at code 8, jumps by the nominal step and walks until the nearest code tried has both neighbours tried. The accuracy, regulation and TC benches then hold that code and read VOUT from one transient for each temperature, which powers up at 3.6 V, steps the supply down to 3.3 and 1.6 V and the load between 0 and 5 mA, and fails if VOUT still moves by more than 0.1 mV at the end of a dwell. The VCO load is a current that falls away below 0.3 V, and its decoupling is the external capacitance. The line_step bench holds the output at 1.6 V with its load, fails unless VOUT is within 1 % of its operating point before the first edge, then steps the supply to 3.6 V and back in 10 us and from 2.35 to 2.85 V and back in 1 us. VDD and DVDD each have their pad and 10 pF of local decoupling.
 
 The loop gain is measured by Middlebrook's double injection at the loop probe in cuneo_rail, between the pass device's drain (vout) and the feedback input (fb), which rail_core keeps as separate ports so that the probe also fits the extracted core.
 
