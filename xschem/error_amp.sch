@@ -214,7 +214,7 @@ T {output bleed} 0 980 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1080 0 0 {name=RB0 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1050 0 0 {name=l137 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 1110 0 0 {name=l138 sig_type=std_logic lab=bl1}
-T {4 x 5.2k, 58 uA, raises the no-load pole to about 2 MHz for a faster loop at light load} 30 1070 0 0 0.2 0.2 {}
+T {4 x 5.2k, 58 uA, raises the no-load pole to about 1.5 MHz for a faster loop at light load} 30 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 120 1080 0 0 {name=RB1 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 1050 0 0 {name=l139 sig_type=std_logic lab=bl1}
 C {lab_pin.sym} 120 1110 0 0 {name=l140 sig_type=std_logic lab=bl2}

@@ -42,7 +42,7 @@ The error amplifier was changed after the last CI sign-off (supply feed-forward,
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output trimmed at the corner, 0 and 5 mA | 1.170 to 1.230 V | 1.1959 to 1.1998 V (code 8) | 1.2050 to 1.2122 V | 1.2012 to 1.2066 V |
+| Output trimmed at the corner, 0 and 5 mA (sim) | 1.170 to 1.230 V | 1.1959 to 1.1998 V (code 8) | 1.2049 to 1.2122 V (code 6) | 1.2013 to 1.2065 V (code 12) |
 | Output after one trim at 27 C and 3.3 V, held over -40 to 105 C, 1.6 to 3.6 V, 0 to 5 mA, mean - 3 sigma | at least 1.170 V | 1.1691 V (not met) | 1.1647 V (not met) | 1.1711 V |
 | The same, mean + 3 sigma | at most 1.230 V | 1.2182 V | 1.2181 V | 1.2213 V |
 | Trim step (sim) | 12 to 20 mV | 17.23 to 17.85 mV | 17.73 to 17.94 mV | 16.36 to 17.62 mV |
@@ -56,10 +56,10 @@ The error amplifier was changed after the last CI sign-off (supply feed-forward,
 | Start-up overshoot, first ramp and dip recovery, 0 and 5 mA, 0 and 100 pF (sim) | at most 5 % | 2.77 % | 0.79 % | 2.55 % |
 | Line step, deviation after each supply edge, 0.1 and 5 mA, 0 and 100 pF (sim) | at most 100 mV | 97.0 mV | 154.1 mV (not met) | 71.7 mV |
 | Line step, settling to 1 % from the start of each edge (sim) | at most 100 us | 10.6 us | 10.8 us | 10.6 us |
-| Start-up of the PTAT source and CTAT generator | at most 100 us | 1.73 us | 2.17 us | 1.23 us |
+| Start-up of the PTAT source and CTAT generator (sim) | at most 100 us | 1.73 us | 2.17 us | 1.23 us |
 | Temperature coefficient after trim, box method | at most 150 ppm/C | 42.6 ppm/C | | |
 | Quiescent current, no load (sim) | at most 120 uA | 96.2 uA | | |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 160 uVrms (not met) | | |
+| Output noise, 10 Hz to 100 kHz (stretch, sim) | at most 80 uVrms | 159.6 uVrms (not met) | | |
 
 The line step misses at ss_cold on the falling 1 us edge at 0.1 mA (131.9 mV without and 154.1 mV with 100 pF), because a falling supply can only take away the pull-up's own current. The accuracy row misses by a few millivolts at tt and ss_cold. Trimming to the nearest step of 17.5 mV leaves a residue that is uniform over the step and alone spends about 15 mV at 3 sigma, and 5 mA at 1.6 V lowers VOUT by another 4 to 9 mV. Rows that are not met, and parts of the specification not built yet, stand in signoff/pending with their reasons. CI prints that list.
 
