@@ -38,7 +38,7 @@ where a threshold-referenced CTAT generator, supplied from the output, holds the
 
 Every figure below was simulated on the schematic netlist with estimated wire loads, because the core is not drawn yet. The corners are tt (3.3 V, 27 C), ss_cold (ss, 1.6 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 3.6 V, 105 C, bcs). A single figure is the worst over the codes, loads and supplies that the row runs at that corner, and a range gives the least and the greatest.
 
-The error amplifier was changed after the last CI sign-off (supply feed-forward, soft start and dropout clamp in place of the rate timer, see doc/design_notes.md). The rows marked (sim) were rerun on commit c66bae6 with `signoff sim signoff/cuneo_rail.toml BENCH --corner CORNER`, one bench and corner at a time, with `--at` for the rows that have it. The other rows come from the earlier `signoff run signoff/cuneo_rail.toml`, made by `.ci/run` on clean clones of commits 6f803c7 and bbbf54d with 20 mismatch samples at each corner for the accuracy rows, and were not rerun after the change.
+The error amplifier was changed after the last CI sign-off (supply feed-forward, soft start and dropout clamp in place of the rate timer, see doc/design_notes.md). The rows marked (sim) were rerun with the circuit and benches of commit c66bae6, using `signoff sim signoff/cuneo_rail.toml BENCH --corner CORNER`, one bench and corner at a time, with `--at` for the rows that have it. The other rows come from the earlier `signoff run signoff/cuneo_rail.toml`, made by `.ci/run` on clean clones of commits 6f803c7 and bbbf54d with 20 mismatch samples at each corner for the accuracy rows, and were not rerun after the change.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
