@@ -31,7 +31,7 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 - A supply that rose while the output regulated switched the output off (code 8 at tt, 1.8 to 3.6 V in 10 us at 0.1 mA). The kn timer let MPU pull the gate up with about 19 uA against 1 to 2 uA of amplifier drive, the pass device turned off and the start-up mute then restarted the loop. The same step on a reduced deck under build/ (rail_core with tap 8 held on, no trim logic, the line_step waveform at tt and 0.1 mA) took VOUT to -1212 mV from its settled value. With MPU's gate simply tied to VDD the same deck gave +102 and -117 mV on the 10 us edges and +204 and -308 mV on the 1 us edges. The timer (MK at 0.25 uA, CKN) is gone. MK is now one ib unit that holds kn at VDD whenever ib flows, a 0.3u/100u PMOS (MKD) pulls kn low only while ib is absent, and MPU is halved to 2u/1u. MPU therefore holds the pass device off while the amplifier is unbiased and stays off (kn within 50 mV of VDD) through every supply and load edge of the line_step waveform. Note that MKD is weak against the well capacitance of kn, so during a 10 us ramp kn trails VDD by only 0.3 V until ib flows (reduced deck, ff_hot), and MPU holds the gate only weakly there. The feed-forward through CP1 and CP2 lifts the gate with the ramp in that interval.
 - Without the timer the supply edges still moved the output by up to 300 mV at 0.1 mA. At light load the pass device works in weak inversion, so a gate that lags the supply by 8 mV raises its current by a third, and VOUT simply follows VDD until the loop reacts. The gate was in fact tracking VDD to within 30 mV, and the loop (185 kHz crossover at no load, tail 1 uA) could not do better within a 1 us edge. A larger tail alone raises the crossover past the no-load output pole, so three changes were made together. The bleed is cut from 12 to 4 rppd units (19 to 58 uA), which moves the no-load pole to about 1.5 MHz, the tail goes from 1 to 3 ib units, and CP1 and CP2 (7 pF in all, p1 to VSS) feed the supply's slope forward. A rising VDD draws C·dV/dt through the diode MP1, which MP1O copies into the gate, and a falling VDD cuts MP1's current, which removes the pull-up. On the reduced deck this gives +21 to +37 mV and -26 to -97 mV at tt and 0.1 mA, and the loop's crossover at no load with 100 pF external rises to 430 to 450 kHz, with 57 degrees at tt (6 pF of feed-forward) and 53 degrees at ff_hot (7 pF), from a Middlebrook probe on the reduced deck. The bleed and the tail add an estimated 45 uA of quiescent current.
 - Two other ways to the line step failed on the reduced deck. An 8 pF cap_cmim from VDD to the gate (with the old 1 uA tail) barely moved the figures, because it would need to be about 100 times the Miller capacitance to hold the gate to within a few millivolts of VDD. A 4 pF one beside the feed-forward made the falling edge worse (-107 mV at tt with 100 pF) and cost 6.6 degrees at ff_hot. A tail of 4 units gave -114 mV at ss_cold and 51 degrees at ff_hot, 0 mA, 100 pF. With CP1 and CP2 at 8 pF in all the falling 1 us edge let p1 stay high for about 1 us after the edge, the gate then fell unopposed and VOUT overshot by +82 mV at tt, so 7 pF is kept.
-- The falling 1 us edge at 0.1 mA stays the worst case. At ss and -40 C the reduced deck gives -132 mV without and -154 mV with 100 pF, because a falling supply can only remove the pull-up's own current (I2, about 1.5 uA), while the Miller capacitance needs 4 uA to follow 0.5 V/us, and at -40 C each millivolt of gate lag costs 4 % of the pass current. A PMOS from p1 into n1 with its gate at ib (8u/0.5u), meant to turn the charge that CP1 and CP2 hold on p1 into pull-down current, left the figure at -154 mV, because it needs p1 to rise about 0.3 V above its resting level before it conducts. The line_step bench gives the same figures on the whole IP (131.9 and 154.1 mV at ss_cold, 97.0 mV at tt with 100 pF, `signoff sim signoff/cuneo_rail.toml line_step --corner ss_cold`), and the row stays open in signoff/pending.
+- The falling 1 us edge at 0.1 mA stays the worst case. At ss and -40 C the reduced deck gives -132 mV without and -154 mV with 100 pF, because a falling supply can only remove the pull-up's own current (I2, about 1.5 uA), while the Miller capacitance needs 4 uA to follow 0.5 V/us, and at -40 C each millivolt of gate lag costs 4 % of the pass current. A PMOS from p1 into n1 with its gate at ib (8u/0.5u), meant to turn the charge that CP1 and CP2 hold on p1 into pull-down current, left the figure at -154 mV, because it needs p1 to rise about 0.3 V above its resting level before it conducts. The line_step bench gives the same figures on the whole IP (131.9 and 154.1 mV at ss_cold, 97.0 mV at tt with 100 pF, `signoff sim signoff/cuneo_rail.toml line_step --corner ss_cold`), and the row stays open in signoff/pending. A falling-supply detector was then tried on the reduced deck and not kept: a PMOS diode (q) with a cap_cmim to VSS carries 1 uA from an NMOS bias, its copy is mirrored eight times against six ib units, and only the surplus that a falling supply leaves drives a pull-down on the gate. It reversed the error of the falling 1 us edge at ss_cold with 100 pF to +175 mV with 2 pF on q and +108 mV with 1 pF, because q needs about 1 us to come back down through its 1 uA bias, and the pull-down goes on acting after the edge. Its recovery needs tuning against its gain before it can be adopted.
 - With the timer and the rate limit gone, the 10 us ramp overshot by 10.9 % and the dip recovery by 10.1 % at tt on the reduced deck. On the first ramp the pull-up mute (MPK) held p1 at VDD until VOUT passed 0.9 V, CP1 and CP2 then held MP1O off for another microsecond, and VOUT rose through its target at about 1 V/us. On the dip the amplifier had driven the gate to 14 mV while VDD was 1.0 V, so the pass device was fully on, and when VDD came back VOUT followed it to 1.32 V before the starved amplifier (VDD 1.2 to 1.4 V) could lift the gate. Three changes fix it. A soft start (M2S, a third input transistor beside M2A and M2B, so that the amplifier regulates to the lower of VCTAT and ss) lets the output rise only as fast as CSS (4 pF) charges from MSSC, a 1/32 copy of the pull-up current. The clamp MSCL holds ss near one NMOS threshold, at least 0.28 V above VCTAT, so M2S carries nothing in use. A dropout clamp (MAS, 8u/2u, source at VOUT and gate at ib) lifts the gate when VDD comes within a few nVT of VOUT, and its current falls by e per 35 mV of headroom, so it is off (pA) at the 0.36 V of the dropout corner. The pull-up mute (MIP, MIN, MPK, CSNB) is removed, because the soft start already keeps the pull-up from fighting the loop start-up (MSP, still released near VOUT = 0.9 V). On the reduced deck at code 8 the worst overshoot is then 2.8 % at tt, 0.8 % at ss_cold and 2.6 % at ff_hot, and codes 0 and 15 start at every corner. The startup bench on the whole IP agrees (2.77, 0.79 and 2.55 %, settling in 7.5, 30.7 and 0.9 us, `signoff sim signoff/cuneo_rail.toml startup --corner tt` and likewise), and the trim bench powers up at all 16 codes at every corner. Code 15 overshoots by 5.6 % on the dip recovery at tt on that deck, which the startup bench (code 8) does not cover.
 - The feed-forward and the faster loop cost phase margin at no load with 100 pF external, where the output pole is lowest. The loop bench gives 50.2 degrees at tt, 55.2 at ss_cold and 48.0 at ff_hot at code 0 (`signoff sim signoff/cuneo_rail.toml loop --corner ff_hot --at iload=0`), against 58.9 degrees at worst before. The row's 45 degrees is met, the design target of 55 degrees is not at tt and ff_hot.
 - Headroom at ss, -40 C, 1.6 V and 5 mA after the change (dropout bench, code 8, VOUT 1.2405 V): the tail source has 111 mV beyond saturation, the pull-down MN1O 187 mV, the mirror MN2O 569 mV, the pull-up MP1O 1.14 V and the input pair 414 mV, while the pass device is in triode by 21 mV as before. The start-up devices carry nothing there: MPU a few aA, MAS 2.9 pA, MSP0 3 aA and M2S 0.2 pA, with ss 620 mV above VCTAT. On the reduced deck through the line_step waveform at all three corners, kn stays within 49 mV of VDD, sn below 0.11 V, ss at least 0.28 V above VCTAT and VDD at least 0.35 V above VOUT.
