@@ -38,24 +38,24 @@ C {lab_pin.sym} 320 30 0 0 {name=l15 lab=n}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vdd}
 T {4x weaker than MPB, so nb wins the power-up race} 340 -60 0 0 0.2 0.2 {}
 T {input pull-down and pass leg} -60 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vss}
-T {overpowers MPB with 0.2 V of gate overdrive} 40 140 0 0 0.2 0.2 {}
+T {overpowers MPB at 3.6 V from a decoder output sagging to 0.8 V at ss, -40 C} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l21 lab=n}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=dvdd}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=in}
 C {lab_pin.sym} 320 200 0 0 {name=l24 lab=vss}
 T {as MN1, discharges n into the input when it falls} 340 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNN l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l25 lab=n}
 C {lab_pin.sym} 580 200 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 620 230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l28 lab=vss}
-T {minimum size, holds n low once nb is high} 640 140 0 0 0.2 0.2 {}
+T {long, holds n low once nb is high but loads rising input through MN2 little} 640 140 0 0 0.2 0.2 {}
 T {output inverters} 840 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MPO l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=vdd}
