@@ -205,5 +205,8 @@ cases that the benches did not hold. Each case below was reproduced or recompute
      - A code change while the part runs was never simulated. At ss_cold a code step
        from 2 to 3 at 2.5 mA stopped 4 ns into its edge (timestep too small at vdd).
      - medium
-     - See the design notes for the cause and its fix.
-     - trim at every corner, stepping the code while the part runs.
+     - The circuit: at ss, -40 C and 3.6 V the level shifter's latch could not be set
+       while the part ran, because MNN loaded the decoder's output through MN2 and MN1
+       lost to MPB. MN1 is 8u and MNN 0.3u/4u now. The stop itself was not reproduced.
+     - trim at every corner and at the crossings, stepping the code while the part
+       runs.

@@ -57,7 +57,9 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 
 ## Trim code changes while the part runs
 
-The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stopped 4 ns into its edge at ss_cold ("timestep too small", trouble at node vdd). The same step was run on the landed circuit from the iq bench's ss_cold run folder, at 2.5 mA, with the pins driven through their 1 kohm: with 10 ns and 1 ns edges under Gear, with 1 ns edges under the trapezoidal rule, at 200 ns largest steps, and with a 0.1 ns edge through 1 ohm. All five ran through, and the output moved from 1.1369 to 1.1548 V within 0.15 us. The stop was therefore not reproduced on the circuit as it stands, which has the pad decoupling on DVDD and the filter on the amplifier's mute node (CSNB) that the earlier stops led to. The trim bench now drives the codes from 0 to 15 in one transient while the part runs, so every corner of every CI run integrates 15 trim edges, and a stop fails the bench (`signoff sim signoff/cuneo_rail.toml trim --corner ss_cold`: 17.75 to 17.94 mV, the same figures as the power-up per code gave).
+The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stopped 4 ns into its edge at ss_cold ("timestep too small", trouble at node vdd). The same step was first run on the landed circuit from the iq bench's ss_cold run folder, at 2.5 mA, with the pins driven through their 1 kohm: with 10 ns and 1 ns edges under Gear, with 1 ns edges under the trapezoidal rule, at 200 ns largest steps, and with a 0.1 ns edge through 1 ohm. All five ran through, and the output moved from 1.1369 to 1.1548 V within 0.15 us, so the stop itself was not reproduced. The trim bench was then changed to drive the codes from 0 to 15 in one transient while the part runs, and its first run at the crossing of ss, -40 C and 3.6 V (`signoff sim benches/crossings.toml trim --corner ss_cold_high`) gave steps of 0.02 and 60.94 mV. Codes 1 to 3 and 9 to 11 gave the same output. Reading the tap lines showed that no tap was on at codes 1 to 3. The decoder's output had risen only to 0.86 V, and the level shifter's latch had not set.
+
+The cause is in the level shifter. When its input rises, MN2 (gate at DVDD) passes the input onto node n, which MNN holds low while nb is high, so the decoder's output sags. MN1 must then pull nb down against MPB, whose gate is at 0 V with 3.6 V across it. At ss and -40 C a standard-cell output at 1.08 V loses that race. On the shifter alone (ss_cold_high models, input through 10 kohm), MN1 at 2u/0.45u and MNN at 0.3u/0.45u left the input at 0.81 V and the latch unset, and a 30 kohm driver failed even with MN1 at 8u. MN1 is now 8u/0.45u and MNN 0.3u/4u, so MNN loads the rising input little, and the latch sets from a 30 kohm driver. A power-up per code hid the fault, because the latches then take their state from the inputs while VDD rises. The trim bench now gives 17.90 to 18.01 mV at ss_cold_high, with all 15 trim edges integrated. A latch that does not follow its code at other corners and samples would again show as a step outside 12 to 20 mV.
 
 ## Bench operating points
 
