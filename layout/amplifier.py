@@ -78,6 +78,29 @@ def reach(cell, net, y, x):
     return SPINES[net]
 
 
+# Draws a mirror's two devices as halves in one row, A B B A, 0.4 um apart.
+def mirror(cell, model, w, l, ng, x, y):
+    halves = []
+    for _ in range(4):
+        halves.append(Mos(cell, model, w, l, ng, x, y))
+        x = halves[-1].right + 0.4
+
+    # The PCells' pSD leaves 0.04 um notches between the halves, so a PMOS row gets one pSD over all.
+    if model == "pmosHV":
+        box(cell, "pSD", halves[0].x - 0.18, y - 0.4, halves[-1].right + 0.18, halves[-1].top + 0.4)
+    return halves[0::3], halves[1:3]
+
+
+# Joins the halves' gate strips and jumps them up to the track at y from the left of the row.
+def gang(halves, y):
+    halves = sorted(halves, key=lambda mos: mos.x)
+    cell, first, last = halves[0].cell, halves[0], halves[-1]
+    strip = first.gate(first.x - 1.0, y)
+    for mos in halves[1:]:
+        mos.gate()
+    box(cell, "Metal1", first.x, strip - 0.13, last.stripe(1), strip + 0.13)
+
+
 def draw_group(cell):
     """Places the table's devices in rows from GROUP_BOTTOM up and returns each row's tracks."""
     rows, row, x, previous = [], [], 14.0, None
@@ -181,31 +204,31 @@ def draw_error_amp(layout):
     cell = layout.create_cell("error_amp")
     box(cell, "ThickGateOx", 0.0, 0.0, WIDTH, HEIGHT)
 
-    # place the NMOS mirrors between substrate ties
+    # place the NMOS mirrors, each A B B A, between substrate ties
     y0 = 4.0
     for x in (13.5, 29.0, 44.5):
         device(cell, "ptap1", x, y0, w="0.78u", l="40u")
         via1(cell, x + 0.39, 6.0)
-    mn1 = Mos(cell, "nmosHV", 80, 2, 2, 16.0, y0)
-    mn1o = Mos(cell, "nmosHV", 80, 2, 2, 23.06, y0)
-    mn2 = Mos(cell, "nmosHV", 80, 2, 2, 31.5, y0)
-    mn2o = Mos(cell, "nmosHV", 80, 2, 2, 38.56, y0)
+    mn1, mn1o = mirror(cell, "nmosHV", 40, 2, 1, 16.0, y0)
+    mn2, mn2o = mirror(cell, "nmosHV", 40, 2, 1, 31.5, y0)
 
     # route the mirrors
-    for mos in (mn1, mn1o, mn2, mn2o):
+    for mos in mn1 + mn1o + mn2 + mn2o:
         mos.tap(0, 6.0)
-    mn1.tap(1, 14.0)
-    mn1o.tap(1, 7.88)
-    mn2.tap(1, 20.0)
-    mn2o.tap(1, 26.0)
-    mn1.gate(mn1.x - 1.0, 14.0)
-    mn1o.gate(mn1o.x - 1.0, 14.0)
-    mn2.gate(mn2.x - 1.0, 20.0)
-    mn2o.gate(mn2o.x - 1.0, 20.0)
+    for mos in mn1:
+        mos.tap(1, 14.0)
+    for mos in mn1o:
+        mos.tap(1, 7.88)
+    for mos in mn2:
+        mos.tap(1, 20.0)
+    for mos in mn2o:
+        mos.tap(1, 26.0)
+    gang(mn1 + mn1o, 14.0)
+    gang(mn2 + mn2o, 20.0)
     reach(cell, "vss", 6.0, 44.89)
-    reach(cell, "n1", 14.0, mn1o.x - 1.0)
-    reach(cell, "n2", 20.0, mn2o.x - 1.0)
-    reach(cell, "p1", 26.0, mn2o.stripe(1))
+    reach(cell, "n1", 14.0, mn1[1].stripe(1))
+    reach(cell, "n2", 20.0, mn2[1].stripe(1))
+    reach(cell, "p1", 26.0, mn2o[1].stripe(1))
     reach(cell, "gate", 7.88, WIDTH - 0.6)
 
     # place the input pair, A B B A in its own well on tail
@@ -234,8 +257,7 @@ def draw_error_amp(layout):
     tail_source = Mos(cell, "pmosHV", 6, 2, 1, 70.0, y0)
     adaptive = Mos(cell, "pmosHV", 8, 0.4, 1, 74.5, y0)
     limiter = Mos(cell, "pmosHV", 200, 2, 10, 78.0, y0)
-    mirror = Mos(cell, "pmosHV", 64, 1, 4, 105.0, y0)
-    mirror_out = Mos(cell, "pmosHV", 64, 1, 4, 113.0, y0)
+    mp1, mp1o = mirror(cell, "pmosHV", 32, 1, 2, 105.0, y0)
     box(cell, "NWell", 38.6, 48.8, 120.5, 74.7)
     ntap(cell, 39.3, 49.5, 80.0)
     ntap(cell, 39.3, 73.0, 80.0)
@@ -256,16 +278,17 @@ def draw_error_amp(layout):
     limiter.tap(0, 54.5)
     limiter.tap(1, 59.0)
     limiter.gate(limiter.x - 1.0, 56.0)
-    for mos, drain in ((mirror, 64.0), (mirror_out, 62.5)):
-        mos.tap(0, 54.5)
-        mos.tap(1, drain)
-        mos.gate(mos.x - 1.0, 64.0)
+    for halves, drain in ((mp1, 64.0), (mp1o, 62.5)):
+        for mos in halves:
+            mos.tap(0, 54.5)
+            mos.tap(1, drain)
+    gang(mp1 + mp1o, 64.0)
     reach(cell, "tail", 53.0, adaptive.stripe(1))
-    reach(cell, "vdd", 54.5, mirror_out.stripe(4))
+    reach(cell, "vdd", 54.5, mp1[1].stripe(2))
     reach(cell, "ib", 56.0, limiter.x - 1.0)
     track(cell, 59.0, adaptive.stripe(0), limiter.stripe(9))
-    reach(cell, "gate", 62.5, mirror_out.stripe(3))
-    reach(cell, "p1", 64.0, mirror_out.x - 1.0)
+    reach(cell, "gate", 62.5, mp1o[1].stripe(1))
+    reach(cell, "p1", 64.0, mp1[1].stripe(1))
 
     # place the changing group
     group = draw_group(cell)
