@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow with cold at low supply and fast with hot at high supply. The runs below take each block's shortest bench once, outside CI, to the other crossings that the specification's ranges allow. The corners are defined in benches/crossings.toml, which includes the sign-off configuration and adds them, and every run is `signoff sim benches/crossings.toml BENCH --corner CORNER` on the schematic.
+The sign-off corners pair slow with cold at low supply and fast with hot at high supply. The runs below take each block's shortest bench once, outside CI, to the other crossings that the specification's ranges allow. The corners are defined in benches/crossings.toml, which includes the sign-off configuration and adds them, and every run is `signoff sim benches/crossings.toml BENCH --corner CORNER`. The benches of the whole IP simulate the extracted core, as in CI, and startup_blocks simulates the two blocks' schematics.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -31,3 +31,16 @@ Bench dvdd_loss (benches/dvdd_loss.py) at ff_hot_low: the part powers up at code
 | Corner | Code 3 | After DVDD is removed | Code 8 from a power-up | Difference | Result |
 |---|---|---|---|---|---|
 | ff_hot_low | 1.04628 V | 1.13163 V | 1.13163 V | 0.0000 % | falls back to code 8 |
+
+## Error amplifier and pass device
+
+Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from an operating point that must regulate with the whole load. Row psrr (at least 20 dB). These runs were made on commit 9200fd4, whose amplifier is the present one, before the level shifter change, which does not touch this path.
+
+| Corner | VOUT at 1.8 V | 1.8 V | 2.5 V | 3.6 V | Result |
+|---|---|---|---|---|---|
+| ss_cold_high | 1.2425 V | 24.98 dB | 26.14 dB | 26.98 dB | met |
+| ff_hot_low | 1.1298 V | 26.49 dB | 27.38 dB | 28.43 dB | met |
+| ff_cold_high | 1.1260 V | 26.60 dB | 27.37 dB | 28.21 dB | met |
+| ss_hot_low | 1.2365 V | 24.85 dB | 26.21 dB | 27.24 dB | met |
+| tt_rc_wcs | 1.1842 V | 25.35 dB | 26.29 dB | 27.20 dB | met |
+| tt_rc_bcs | 1.2015 V | 26.26 dB | 27.25 dB | 28.16 dB | met |
