@@ -26,12 +26,12 @@ def output(r2, total, vctat, iptat, line=0.0, nominal=1.2):
     return (gain * (vctat - line * nominal) + r2 * iptat) / (1 - line * gain)
 
 
-def tap_resistances(total, r2_default, vctat, iptat, step, line):
-    """R2 for every code, graded so that adjacent codes are one equal step apart."""
+def tap_resistances(total, r2_default, vctat, iptat, step, up_step, line):
+    """R2 for every code, graded so that adjacent codes are one step apart (up_step above the default)."""
     target = output(r2_default, total, vctat, iptat, line)
     taps = []
     for code in range(CODES):
-        wanted = target + (code - DEFAULT_CODE) * step
+        wanted = target + (code - DEFAULT_CODE) * (up_step if code > DEFAULT_CODE else step)
         low, high = 0.0, total * 0.95
         for _ in range(100):
             middle = 0.5 * (low + high)
@@ -79,7 +79,7 @@ def build(args):
         sheet.add(f"C {{iopin.sym}} -400 {-600 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
     # grade the taps
-    taps = tap_resistances(args.total, args.r2_default, args.vctat, args.iptat, args.step, args.line)
+    taps = tap_resistances(args.total, args.r2_default, args.vctat, args.iptat, args.step, args.up_step, args.line)
     sections = [("vout", "tap_0", taps[0])]
     sections += [(f"tap_{code}", f"tap_{code + 1}", taps[code + 1] - taps[code]) for code in range(CODES - 1)]
     sections += [(f"tap_{CODES - 1}", "vss", args.total - taps[-1])]
@@ -124,7 +124,10 @@ def main():
     parser.add_argument("--vctat", type=float, default=0.3751, help="VCTAT at tt 27 C and 1.2 V, V")
     parser.add_argument("--iptat", type=float, default=5.062e-6, help="IPTAT at tt 27 C, A")
     parser.add_argument("--line", type=float, default=0.049, help="dVCTAT/dVout, V/V")
-    parser.add_argument("--step", type=float, default=17.5e-3, help="output step per code, V")
+    parser.add_argument("--step", type=float, default=17.5e-3, help="output step per code at and below the default, V")
+    # Seven steps above the default code must span 10 %; at 17.5 mV the span was
+    # 9.96 % at ss, 105 C and 1.6 V.
+    parser.add_argument("--up-step", type=float, default=17.8e-3, help="output step per code above the default, V")
     parser.add_argument("--sense-width", type=float, default=2.0, help="um")
     parser.add_argument("--force-width", type=float, default=4.0, help="um")
     parser.add_argument("--feedforward-side", type=float, default=32.0, help="um, about 1.5 pF")
