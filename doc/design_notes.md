@@ -54,6 +54,11 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 - At ss_cold every DC solve seeded from a power-up fell back to ngspice's transient operating point. That fallback ends while the amplifier's kn timer is still at 1.0 V, so VOUT read 0 V (psrr, dropout, loop, load_step, startup). The seed left the trim logic, the tap lines and the level shifters at 0 V, and at DVDD 1.08 V and -40 C Newton could not raise them. Every seed is powered up at its deck's own code, so these nodes are now seeded too, and the psrr solve at 2.5 V converges at once (1.2444 V). A singular matrix that ngspice recovers from by gmin stepping no longer fails a bench.
 - With the DVDD decoupling and the amplifier's new mirrors, the 1.6 V power-up of the dropout bench stopped at 35.2 us ("timestep too small, trouble with node dvdd"), where the amplifier's start-up mute releases near VOUT = 0.9 V. It runs through at 50 ns steps, so every power-up that stops this way is run once more at 50 ns, and the log says so. At ss_cold the trim bench's power-ups at codes 10 and 14 stopped there even at 50 ns, because the inverter node snb, which drives the mute device MPK, had only its drain capacitance and switched in one step. A 0.1 pF cap_cmim on snb (CSNB) makes the mute let go over tens of nanoseconds, and all 16 codes then run at 200 ns steps (`signoff sim signoff/cuneo_rail.toml trim --corner ss_cold`: 17.75 to 17.94 mV).
 - The startup bench solved its 5 mA operating point from the 0 mA seed, which failed at ss_cold. Each load case now has its own power-up seed (`--each case=0,1`).
+- On the extracted core the start-up bench took 5.5 minutes for one of its four load cases at tt, and the line-step bench 11 minutes for four, which would have pushed CI past 30 minutes. Their largest time steps went from 20 ns to 100 ns (start-up, line step) and from 10 ns to 50 ns (load step), and the start-up record from 420 to 290 us, with the dip after 130 us instead of 200 us, so that each ramp still has more than 100 us to settle in. Each line-step edge now has a window of at least 105 us, because a window shorter than the 100 us row would pass an output that never settles. At tt the load step gave 30.28 mV and 2.99 us against 30.74 mV and 2.96 us at the finer step, and the start-up bench ran its four cases in 290 s (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`, and likewise startup).
+
+## Trim span above the default code
+
+The taps were graded for equal 17.5 mV steps at tt, which puts the span above code 8 at 7 steps, 122.5 mV or 10.2 % of 1.2 V. At the crossing of ss, 105 C and 1.6 V the trim bench gave 9.96 % (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), just below the 10 % row. The seven steps above code 8 are now graded for 17.8 mV (xschem/trim_ladder_gen.py, --up-step), which lengthens the seven tap pieces above tap 8 by 0.06 to 0.08 um and shortens R1's end piece from 14.76 to 14.25 um. The ladder's layout takes the same lengths and still passes DRC and LVS. At ss_cold_high the span above code 8 rose from 10.05 to 10.22 % and the largest step from 18.01 to 18.25 mV. The figures at the other corners are in doc/crossings.md and in the CI sign-off.
 
 ## Trim code changes while the part runs
 
