@@ -18,6 +18,10 @@ C {lab_pin.sym} -20 -250 0 0 {name=l2 lab=weak_source}
 C {lab_pin.sym} 20 -220 0 0 {name=l3 lab=weak_source}
 C {lab_pin.sym} 20 -250 0 0 {name=l4 lab=vdd}
 T {diode drop lowers the pull-up current at high VDD} 40 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 -250 0 0 {name=CWS model=cap_cmim w=4e-6 l=4e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 150 -280 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 150 -220 0 0 {name=l91 sig_type=std_logic lab=weak_source}
+T {about 25 fF, holds weak_source when nb swings; the diode alone leaves it floating above VDD} 170 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -250 0 0 {name=MPW l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 0 {name=l5 lab=weak_source}
 C {lab_pin.sym} 280 -250 0 0 {name=l6 lab=dvdd}
