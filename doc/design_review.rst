@@ -205,8 +205,10 @@ cases that the benches did not hold. Each case below was reproduced or recompute
      - A code change while the part runs was never simulated. At ss_cold a code step
        from 2 to 3 at 2.5 mA stopped 4 ns into its edge (timestep too small at vdd).
      - medium
-     - The circuit: at ss, -40 C and 3.6 V the level shifter's latch could not be set
-       while the part ran, because MNN loaded the decoder's output through MN2 and MN1
-       lost to MPB. MN1 is 8u and MNN 0.3u/4u now. The stop itself was not reproduced.
+     - The circuit, in the level shifter. The stop came from its diode node
+       weak_source, which floated above VDD when the latch switched (reproduced at ff,
+       105 C, 1.6 V); a 25 fF capacitor to VDD holds it. At ss, -40 C and 3.6 V the
+       latch could also not be set while the part ran, because MNN loaded the decoder's
+       output through MN2; MN1 is 8u and MNN 0.3u/4u now.
      - trim at every corner and at the crossings, stepping the code while the part
        runs.

@@ -66,6 +66,8 @@ The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stop
 
 The cause is in the level shifter. When its input rises, MN2 (gate at DVDD) passes the input onto node n, which MNN holds low while nb is high, so the decoder's output sags. MN1 must then pull nb down against MPB, whose gate is at 0 V with 3.6 V across it. At ss and -40 C a standard-cell output at 1.08 V loses that race. On the shifter alone (ss_cold_high models, input through 10 kohm), MN1 at 2u/0.45u and MNN at 0.3u/0.45u left the input at 0.81 V and the latch unset, and a 30 kohm driver failed even with MN1 at 8u. MN1 is now 8u/0.45u and MNN 0.3u/4u, so MNN loads the rising input little, and the latch sets from a 30 kohm driver. A power-up per code hid the fault, because the latches then take their state from the inputs while VDD rises. The trim bench now gives 17.90 to 18.01 mV at ss_cold_high, with all 15 trim edges integrated. A latch that does not follow its code at other corners and samples would again show as a step outside 12 to 20 mV.
 
+The stop itself then appeared at the crossing of ff, 105 C and 1.6 V, 7 ns into the step from code 11 to code 12 (`signoff sim benches/crossings.toml trim --corner ff_hot_low`). With the level shifter of the first cut, a shortened deck of that step stopped with "trouble with node vdd", which is the review's case, and with the mended latch it stopped at the same instant with trouble at shifter 12's node weak_source, under Gear and under the trapezoidal rule, at 50 and 10 ns largest steps. It ran through only with reltol relaxed to 1e-3. weak_source is driven by the diode MPD alone, so when nb swings, the coupling through MPW's 100 um channel lifts it above VDD, where the diode is off and nothing holds the node. A 25 fF cap_cmim from weak_source to VDD (CWS) holds it, and the same deck then runs at reltol 1e-4 and gives the same outputs as the relaxed run (1.182576 and 1.199377 V at codes 11 and 12). The trim bench at ff_hot_low now runs all 15 edges at 200 ns steps.
+
 ## Bench operating points
 
 The psrr, noise, loop and iq benches read a figure from an operating point that nothing checked, so a solve that landed with VOUT near 0 V and the VCO load fallen away would pass. Every bench run through benches/run.py now prints VOUT and the load current at its operating point, through an ammeter in series with the VCO load, and fails unless VOUT is within 1 % of the output at the end of its own power-up and the load draws its whole current (measure/operating.py). A power-up that ends outside 0.9 to 1.5 V fails too, so a dead or stuck seed can't pass by agreeing with itself. The iq bench now starts from the same seeded operating point and averages the supply currents over the last 50 us of a 100 us transient, 51.8 uA at tt as before.
