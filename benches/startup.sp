@@ -6,7 +6,8 @@ start-up from a 10 us supply ramp, then a dip to 1.0 V
 * The dc value is the supply that the expected operating point is solved at. The
 * transient starts from the pwl's 0 V, so the circuit must start by itself.
 * Cases 0 and 1 run at no load, 2 and 3 at 5 mA, each without and with 100 pF.
-.param case=0
+* RST_N is held low, in the power-up seed too, so the code is 8 whatever TRIM is
+.param case=0 reset_level=0
 .param cext={1e-15 + (case - 2*floor(case/2))*100e-12} iload={floor(case/2)*5m}
 Vsupply supply 0 dc {vdd} pwl(0 0 5u 0 15u {vdd} 130u {vdd} 140u 1.0 160u 1.0 170u {vdd} 290u {vdd})
 Vcurrent current 0 {iload}
@@ -19,9 +20,6 @@ Cext vout 0 {cext}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-alterparam reset_level=0
-reset
-
 * expected output from the seeded operating point at this case's load, which
 * must regulate with the whole load
 op
