@@ -24,14 +24,6 @@ Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with it
 | tt_rc_wcs | 4.567 uA | 4.564 uA | 0.3726 V | 1.87 us | 0.0001 % | met |
 | tt_rc_bcs | 5.662 uA | 5.658 uA | 0.3761 V | 1.48 us | 0.0001 % | met |
 
-## Level shifters without DVDD
-
-Bench dvdd_loss (benches/dvdd_loss.py) at ff_hot_low: the part powers up at code 3 with 2.5 mA, then DVDD, RST_N and the trim pins fall to 0 V in 10 us while VDD runs. Every level shifter must then select code 8, and the output must match a power-up at code 8.
-
-| Corner | Code 3 | After DVDD is removed | Code 8 from a power-up | Difference | Result |
-|---|---|---|---|---|---|
-| ff_hot_low | 1.04628 V | 1.13163 V | 1.13163 V | 0.0000 % | falls back to code 8 |
-
 ## Error amplifier and pass device
 
 Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from an operating point that must regulate with the whole load. Row psrr (at least 20 dB). These runs were made on commit 9200fd4, whose amplifier is the present one, before the level shifter change, which does not touch this path.
@@ -44,3 +36,28 @@ Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from a
 | ss_hot_low | 1.2365 V | 24.85 dB | 26.21 dB | 27.24 dB | met |
 | tt_rc_wcs | 1.1842 V | 25.35 dB | 26.29 dB | 27.20 dB | met |
 | tt_rc_bcs | 1.2015 V | 26.26 dB | 27.25 dB | 28.16 dB | met |
+
+## Trim ladder, level shifters and trim logic
+
+Bench trim: the codes from 0 to 15 driven onto the pins while the part runs, 2.5 mA, each code's settled output read at the end of its dwell. Rows trim_step (12 to 20 mV), trim_span_down and trim_span_up (at least 10 %). These runs were made on commit 5cb78fd. Its first runs found two faults, both mended before these figures: at ss_cold_high the level shifters could not set their latches while the part ran (steps of 0.02 and 60.94 mV), and at ff_hot_low and ss_hot_low the transient stopped at a trim edge on the shifters' floating diode node. At ss_hot_low the span above code 8 was 9.96 %, so the steps above code 8 were widened to 17.8 mV. The design notes give each cause and fix.
+
+| Corner | Code 0 | Code 8 | Code 15 | Steps | Span below / above code 8 | Result |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 1.10459 V | 1.24835 V | 1.37594 V | 17.95 to 18.25 mV | 11.52 / 10.22 % | met |
+| ff_hot_low | 0.99391 V | 1.13160 V | 1.24919 V | 16.49 to 17.56 mV | 12.17 / 10.39 % | met |
+| ff_cold_high | 0.99816 V | 1.13102 V | 1.24848 V | 16.56 to 16.82 mV | 11.75 / 10.39 % | met |
+| ss_hot_low | 1.09069 V | 1.23847 V | 1.36385 V | 17.29 to 18.80 mV | 11.93 / 10.12 % | met |
+| tt_rc_wcs | 1.04925 V | 1.18881 V | 1.31060 V | 17.25 to 17.62 mV | 11.74 / 10.25 % | met |
+| tt_rc_bcs | 1.06260 V | 1.20617 V | 1.33167 V | 17.79 to 18.12 mV | 11.90 / 10.41 % | met |
+
+## Level shifters without DVDD
+
+Bench dvdd_loss (benches/dvdd_loss.py) at ff_hot_low, on commit 5cb78fd: the part powers up at code 3 with 2.5 mA, then DVDD, RST_N and the trim pins fall to 0 V in 10 us while VDD runs. Every level shifter must then select code 8, and the output must match a power-up at code 8.
+
+| Corner | Code 3 | After DVDD is removed | Code 8 from a power-up | Difference | Result |
+|---|---|---|---|---|---|
+| ff_hot_low | 1.04626 V | 1.13160 V | 1.13160 V | 0.0000 % | falls back to code 8 |
+
+## Not run at the crossings
+
+The start-up, loop, load-step, line-step and accuracy benches of the whole IP were not run at these corners. Each takes many minutes on the extracted core, and the blocks' shortest benches above were taken instead.
