@@ -13,7 +13,7 @@ The sign-off corners pair slow with cold at low supply and fast with hot at high
 
 ## PTAT source and CTAT generator
 
-Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with its next stage. Rows startup_blocks (settling to 1 %, at most 100 us) and startup_blocks_final_value (at most 1 %).
+Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with its next stage. Rows startup_blocks (settling to 1 %, at most 100 us) and startup_blocks_final_value (at most 1 %). These runs were made on commit f1ac676, and the two blocks have not changed since.
 
 | Corner | IPTAT | Amplifier bias | VCTAT | Latest settling | Final error | Result |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with it
 
 ## Error amplifier and pass device
 
-Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from an operating point that must regulate with the whole load. Row psrr (at least 20 dB). These runs were made on commit 9200fd4, whose amplifier is the present one, before the level shifter change, which does not touch this path.
+Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from an operating point that must regulate with the whole load. Row psrr (at least 20 dB). These runs were made on commit 9200fd4, whose amplifier is the present one, before the changes to the level shifter and to the ladder's upper taps, which do not touch this path at code 8.
 
 | Corner | VOUT at 1.8 V | 1.8 V | 2.5 V | 3.6 V | Result |
 |---|---|---|---|---|---|
