@@ -13,7 +13,7 @@ The sign-off corners pair slow with cold at low supply and fast with hot at high
 
 ## PTAT source and CTAT generator
 
-Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with its next stage. Rows startup_blocks (settling to 1 %, at most 100 us) and startup_blocks_final_value (at most 1 %). These runs were made on commit f1ac676, and the two blocks have not changed since.
+Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with its next stage. Rows startup_blocks (settling to 1 %, at most 100 us) and startup_blocks_final_value (at most 1 %). These runs were made on the working tree that was committed as f1ac676, and the two blocks have not changed since.
 
 | Corner | IPTAT | Amplifier bias | VCTAT | Latest settling | Final error | Result |
 |---|---|---|---|---|---|---|
