@@ -13,6 +13,16 @@ def write_table(path, names, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
+def printed_figures(capsys):
+    """{name: [values]} of the 'name = value' lines printed so far."""
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return figures
+
+
 def startup_record(expected, peak_at_return, stuck=False):
     """A start-up and dip record with a known overshoot after the return ramp."""
     time = np.linspace(0, post.RECORD_END, 42001)
@@ -33,13 +43,7 @@ def run_startup(tmp_path, capsys, **record):
         write_table(tmp_path / f"case_{case}" / "startup.txt", ["time", "v(vout)"], [time, vout])
         (tmp_path / f"case_{case}" / "startup_expected.txt").write_text("1.2\n")
     post.startup(tmp_path)
-    lines = capsys.readouterr().out.splitlines()
-    figures = {}
-    for line in lines:
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return figures
+    return printed_figures(capsys)
 
 
 def test_startup_counts_the_overshoot_on_the_returning_ramp(tmp_path, capsys):
@@ -168,12 +172,7 @@ def run_line_step(tmp_path, capsys, records, expected="1.2\n"):
         write_table(tmp_path / f"case_{case}" / "line_step.txt", ["time", "v(vout)"], [time, vout])
         (tmp_path / f"case_{case}" / "line_step_expected.txt").write_text(expected)
     post.line_step(tmp_path)
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return figures
+    return printed_figures(capsys)
 
 
 def test_line_step_gives_each_edge_its_own_figures(tmp_path, capsys):
