@@ -166,10 +166,14 @@ def noise_by_device(path):
     if total is None or not entries:
         raise MeasurementError(f"{path} holds no output noise total or no device sources")
 
-    # a device is a name that other names extend with _SOURCE
-    names = sorted(entries)
-    devices = {name for index, name in enumerate(names)
-               if index + 1 < len(names) and names[index + 1].startswith(name + "_")}
+    # a device is a name that another name extends with _SOURCE
+    devices = set()
+    for name in entries:
+        stem = name
+        while "_" in stem:
+            stem = stem.rsplit("_", 1)[0]
+            if stem in entries:
+                devices.add(stem)
     squares = {}
     for name, values in entries.items():
         if name in devices:

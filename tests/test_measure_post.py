@@ -100,11 +100,14 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_noise_ranks_devices_by_their_own_sources():
-    print("checking the ranking against sources that add up to 44.45 uV")
+    print("checking the ranking against sources that add up to 44.45 uV, with silent extraction resistors")
     total, ranking = post.noise_by_device(CASES / "noise_contributions.txt")
     assert total == pytest.approx(44.452e-6, rel=1e-5)
-    assert [name for _, name in ranking] == ["n.x1.xm1.nsg13_hv_pmos", "n.x1.xr1.nr1", "n.x1.xr11.nr1"]
-    assert [value for value, _ in ranking] == pytest.approx([38.4187e-6, 20e-6, 10e-6], rel=1e-4)
+    assert [name for _, name in ranking[:3]] == ["n.x1.xm1.nsg13_hv_pmos", "n.x1.xr1.nr1", "n.x1.xr11.nr1"]
+    assert [value for value, _ in ranking[:3]] == pytest.approx([38.4187e-6, 20e-6, 10e-6], rel=1e-4)
+
+    # rfloat1 is a prefix of rfloat10, and each is a device of its own
+    assert sorted(name for value, name in ranking[3:]) == ["r.x1.rfloat1", "r.x1.rfloat10"]
 
 
 def test_noise_ranking_follows_the_values_in_either_order(tmp_path):

@@ -42,12 +42,12 @@ C {lab_pin.sym} 320 30 0 0 {name=l15 lab=n}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vdd}
 T {4x weaker than MPB, so nb wins the power-up race} 340 -60 0 0 0.2 0.2 {}
 T {input pull-down and pass leg} -60 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vss}
-T {overpowers MPB at 3.6 V from a decoder output sagging to 0.8 V at ss, -40 C} 40 140 0 0 0.2 0.2 {}
+T {overpowers MPB at 3.6 V from a weak decoder output at ss, -40 C; 8u made its edge stop the tt transient} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l21 lab=n}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=dvdd}
