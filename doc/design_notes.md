@@ -4,7 +4,7 @@ Each note records a failure met during the first transistor cut, its cause and t
 
 ## Design point
 
-The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1.4 mV/K. `make alpha` (benches/design/alpha.sp, a 10u/2u hv NMOS at 0.1 V drain, tt) gives 0.588 V at 27 C and 0.701 mV/K, and the same deck at ss and -40 C gives 0.673 V. The CTAT fraction and R2/R1 were therefore set from the CTAT generator's own simulated curve, not from the plan's numbers. The generator gives 375 mV at tt and 27 C with a slope of -0.73 mV/K, and the PTAT source gives 5.06 uA. A box fit of (1 + R2/R1)·VCTAT + R2·IPTAT to 1.20 V over -40 to 105 C gives R2 = 94.1 kΩ and R1 = 101.3 kΩ at code 8, with 8.7 mV of curvature left. Held over supply and load after one trim, that point put the output's peak near 65 C, so -40 C at 1.6 V and 5 mA fell 17 mV below the trimmed value on the nominal tt sample. A more negative slope moves the peak to about 27 C: R2 = 91.69 kΩ and R1 = 95.31 kΩ at code 8 (the defaults of xschem/trim_ladder_gen.py) raise the lowest output of the nominal sample from 1.1800 to 1.1829 V and cut the spread over the whole range from 22.8 to 18.4 mV (`signoff sim signoff/cuneo_rail.toml trimmed --corner tt --samples 0`, before and after). This is the first recorded attempt on the accuracy row (vout_low). After it the CI sign-off gives 1.1691 V at tt and 1.1647 V at ss_cold at mean - 3 sigma of 20 samples, still below 1.170 V. The trim residue, uniform over a 17.5 mV step, spends about 15 mV of the 30 mV at 3 sigma, and 5 mA at 1.6 V costs 4 to 9 mV more, so the amplifier's load regulation is the next lever.
+The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1.4 mV/K. `make alpha` (benches/design/alpha.sp, a 10u/2u hv NMOS at 0.1 V drain, tt) gives 0.588 V at 27 C and 0.701 mV/K, and the same deck at ss and -40 C gives 0.673 V. The CTAT fraction and R2/R1 were therefore set from the CTAT generator's own simulated curve, not from the plan's numbers. The generator gives 375 mV at tt and 27 C with a slope of -0.73 mV/K, and the PTAT source gives 5.06 uA. A box fit of (1 + R2/R1)·VCTAT + R2·IPTAT to 1.20 V over -40 to 105 C gives R2 = 94.1 kΩ and R1 = 101.3 kΩ at code 8, with 8.7 mV of curvature left. Held over supply and load after one trim, that point put the output's peak near 65 C, so -40 C at 1.6 V and 5 mA fell 17 mV below the trimmed value on the nominal tt sample. A more negative slope moves the peak to about 27 C: R2 = 91.69 kΩ and R1 = 95.31 kΩ at code 8 (the defaults of xschem/trim_ladder_gen.py) raise the lowest output of the nominal sample from 1.1800 to 1.1829 V and cut the spread over the whole range from 22.8 to 18.4 mV (`signoff sim signoff/cuneo_rail.toml trimmed --corner tt --samples 0`, before and after). This is the first recorded attempt on the accuracy row (vout_low). After it the CI sign-off gives 1.1691 V at tt and 1.1647 V at ss_cold at mean - 3 sigma of 20 samples, still below 1.170 V. The trim residue, uniform over a 17.5 mV step, spends about 15 mV of the 30 mV at 3 sigma, and 5 mA at 1.6 V costs 4 to 9 mV more, so the amplifier's load regulation is the next lever. After the amplifier's change for the supply steps (see Error amplifier and pass device), which was made for the start-up and line-step faults and not as an attempt on this row, the CI sign-off on the extracted core gives 1.1749 V at tt, 1.1722 V at ss_cold and 1.1689 V at ff_hot at mean - 3 sigma (clean clone of aa772f1), so the row is met at tt and ss_cold and missed by 1.1 mV at ff_hot. No second attempt is recorded yet.
 
 ## PTAT source
 
