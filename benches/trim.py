@@ -9,9 +9,8 @@ def main():
     from measure.trim import trim_range
 
     corner = rail.corner()
-    print(f"stepping through the codes while running at {corner['name']}, {corner['vdd']} V, {corner['temp']} C",
-          flush=True)
-    found = rail.stepped(list(rail.CODES), corner["vdd"], corner["temp"], "codes")
+    print(f"powering up at each code at {corner['name']}, {corner['vdd']} V, {corner['temp']} C", flush=True)
+    found = rail.outputs(list(rail.CODES), corner["vdd"], corner["temp"], "codes")
     outputs = [found[code] for code in rail.CODES]
     for code, vout in enumerate(outputs):
         print(f"  code {code:2d}: {vout:.5f} V")

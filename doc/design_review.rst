@@ -210,5 +210,5 @@ cases that the benches did not hold. Each case below was reproduced or recompute
        105 C, 1.6 V); a 25 fF capacitor to VDD holds it. At ss, -40 C and 3.6 V the
        latch could also not be set while the part ran, because MNN loaded the decoder's
        output through MN2; MN1 is 4u and MNN 0.3u/4u now.
-     - trim at every corner and at the crossings, stepping the code while the part
-       runs.
+     - trim_stepped at every corner and trim at the crossings, stepping the code while
+       the part runs; the stepped run still stops at ss_cold, and its row is pending.
