@@ -39,7 +39,7 @@ Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from a
 
 ## Trim ladder, level shifters and trim logic
 
-Bench trim: the codes from 0 to 15 driven onto the pins while the part runs, 2.5 mA, each code's settled output read at the end of its dwell. Rows trim_step (12 to 20 mV), trim_span_down and trim_span_up (at least 10 %). These runs were made on commit 5cb78fd. Its first runs found two faults, both mended before these figures: at ss_cold_high the level shifters could not set their latches while the part ran (steps of 0.02 and 60.94 mV), and at ff_hot_low and ss_hot_low the transient stopped at a trim edge on the shifters' floating diode node. At ss_hot_low the span above code 8 was 9.96 %, so the steps above code 8 were widened to 17.8 mV. The design notes give each cause and fix.
+Bench trim as it stood at commit 5cb78fd, which is the trim_stepped bench now: the codes from 0 to 15 driven onto the pins while the part runs, 2.5 mA, each code's settled output read at the end of its dwell. The level shifter's input device was 8u in these runs and is 4u now; the ss_cold_high and ff_hot_low decks, rerun from their run folders with 4u, gave the same outputs to 1 uV. Rows trim_step (12 to 20 mV), trim_span_down and trim_span_up (at least 10 %). These runs were made on commit 5cb78fd. Its first runs found two faults, both mended before these figures: at ss_cold_high the level shifters could not set their latches while the part ran (steps of 0.02 and 60.94 mV), and at ff_hot_low and ss_hot_low the transient stopped at a trim edge on the shifters' floating diode node. At ss_hot_low the span above code 8 was 9.96 %, so the steps above code 8 were widened to 17.8 mV. The design notes give each cause and fix.
 
 | Corner | Code 0 | Code 8 | Code 15 | Steps | Span below / above code 8 | Result |
 |---|---|---|---|---|---|---|
