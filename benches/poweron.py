@@ -57,20 +57,20 @@ def run(path):
     return log
 
 
-def run_stepped(path, deck):
-    """Write deck(step) to path and run it, once more with finer steps if the first stops.
+def run_stepped(path, deck, steps=(STEP, FINE_STEP)):
+    """Write deck(step) to path and run it, once more with each finer step if it stops.
 
     At ss_cold the release of the amplifier's start-up mute near VOUT = 0.9 V
     can stop Gear integration at 200 ns steps.
     """
-    for step in (STEP, FINE_STEP):
+    for index, step in enumerate(steps):
         path.write_text(deck(step))
         try:
             return run(path)
         except SimulationFailed as error:
-            if step == FINE_STEP or "imestep too small" not in str(error):
+            if index == len(steps) - 1 or "imestep too small" not in str(error):
                 raise
-            print(f"{path.name} stopped early; rerunning with {FINE_STEP * 1e9:g} ns steps", flush=True)
+            print(f"{path.name} stopped early; rerunning with {steps[index + 1] * 1e9:g} ns steps", flush=True)
 
 
 def seed(circuit, folder, name="poweron"):

@@ -17,16 +17,21 @@ DEFAULT_CODE = 8
 NOMINAL_STEP = 17.5e-3
 
 # power-up and dwell of the transients
-POWER_UP = 100e-6
+POWER_UP = 70e-6
 DWELL = 20e-6
 SETTLED = 0.1e-3
+
+# Held decks take up to 1 us steps, because the output only settles between
+# edges. At ss_cold the trimmed bench's 30 readings print the same to 10 uV as
+# with 200 ns steps, in 95 s instead of 168 s.
+HELD_STEPS = (1e-6, poweron.STEP, poweron.FINE_STEP)
 
 # trim pin edges while the part runs
 TRIM_EDGE = 10e-9
 
 # supply and load stepping in the held transients
 SUPPLY_EDGE = 10e-6
-SUPPLY_DWELL = 40e-6
+SUPPLY_DWELL = 30e-6
 LOAD_EDGE = 2e-6
 
 POINT = re.compile(r"^point (\d+) (\S+) (\S+)$", re.M)
@@ -102,7 +107,7 @@ def outputs(codes, vdd, temp, name, load=TRIM_LOAD):
         return "\n".join(lines + [".endc", ".end"]) + "\n"
 
     path = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
-    values, drift = settled_values(poweron.run_stepped(path, deck), len(codes), path)
+    values, drift = settled_values(poweron.run_stepped(path, deck, HELD_STEPS), len(codes), path)
     print(f"{name}: codes {', '.join(map(str, codes))}, largest change over the last 5 us {drift * 1e3:.3f} mV", flush=True)
     return dict(zip(codes, values))
 
@@ -207,7 +212,7 @@ def settled(code, points, name):
             return "\n".join(lines + [".endc", ".end"]) + "\n"
 
         path = folder / f"{name}_{temp}C.sp"
-        values, _ = settled_values(poweron.run_stepped(path, deck), len(states), path)
+        values, _ = settled_values(poweron.run_stepped(path, deck, HELD_STEPS), len(states), path)
         found |= {(vdd, temp, current): value for (vdd, current), value in zip(states, values)}
         print(f"  {temp} C: {len(states)} points settled", flush=True)
     return [found[point] for point in points]
