@@ -64,9 +64,55 @@ The taps were graded for equal 17.5 mV steps at tt, which puts the span above co
 
 The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stopped 4 ns into its edge at ss_cold ("timestep too small", trouble at node vdd). The same step was first run on the landed circuit from the iq bench's ss_cold run folder, at 2.5 mA, with the pins driven through their 1 kohm: with 10 ns and 1 ns edges under Gear, with 1 ns edges under the trapezoidal rule, at 200 ns largest steps, and with a 0.1 ns edge through 1 ohm. All five ran through, and the output moved from 1.1369 to 1.1548 V within 0.15 us, so the stop itself was not reproduced. The trim bench was then changed to drive the codes from 0 to 15 in one transient while the part runs, and its first run at the crossing of ss, -40 C and 3.6 V (`signoff sim benches/crossings.toml trim --corner ss_cold_high`) gave steps of 0.02 and 60.94 mV. Codes 1 to 3 and 9 to 11 gave the same output. Reading the tap lines showed that no tap was on at codes 1 to 3. The decoder's output had risen only to 0.86 V, and the level shifter's latch had not set.
 
-The cause is in the level shifter. When its input rises, MN2 (gate at DVDD) passes the input onto node n, which MNN holds low while nb is high, so the decoder's output sags. MN1 must then pull nb down against MPB, whose gate is at 0 V with 3.6 V across it. At ss and -40 C a standard-cell output at 1.08 V loses that race. On the shifter alone (ss_cold_high models, input through 10 kohm), MN1 at 2u/0.45u and MNN at 0.3u/0.45u left the input at 0.81 V and the latch unset, and a 30 kohm driver failed even with MN1 at 8u. MN1 was widened to 8u/0.45u and MNN lengthened to 0.3u/4u, so MNN loads the rising input little, and the latch set from a 30 kohm driver. In the CI sign-off on a clean clone of aa772f1 the trim bench at tt then stopped at the step from code 8 to code 9 (trouble with node vdd) under Gear at both step sizes, and also with reltol 1e-3. The same deck ran through with MN1 at 4u, at 2u, and with the first cut's shifter, so MN1 is 4u/0.45u now. With MNN at 0.3u/4u that still sets the latch from a 30 kohm driver on the shifter alone, and the trim decks of ss_cold_high and ff_hot_low, rerun from their run folders with MN1 at 4u, give the same outputs to 1 uV as with 8u. The next CI sign-off (clean clone of 8f1b9d4) then stopped the stepped transient at ss_cold, at the edge from code 4 to code 5, again with trouble at node vdd, and the cause there is not found yet. The locked trim rows are therefore taken from a power-up at each code again (benches/trim.py), and the stepped run is its own bench, trim_stepped, with its own row trim_stepped_step (12 to 20 mV), which stands in signoff/pending. Stepping still runs at tt, ff_hot and the six crossings. A power-up per code hid the fault, because the latches then take their state from the inputs while VDD rises. The trim bench now gives 17.90 to 18.01 mV at ss_cold_high, with all 15 trim edges integrated. A latch that does not follow its code at other corners and samples would again show as a step outside 12 to 20 mV.
+The cause is in the level shifter. When its input rises, MN2 (gate at DVDD) passes the input onto node n, which MNN holds low while nb is high, so the decoder's output sags. MN1 must then pull nb down against MPB, whose gate is at 0 V with 3.6 V across it. At ss and -40 C a standard-cell output at 1.08 V loses that race. On the shifter alone (ss_cold_high models, input through 10 kohm), MN1 at 2u/0.45u and MNN at 0.3u/0.45u left the input at 0.81 V and the latch unset, and a 30 kohm driver failed even with MN1 at 8u. MN1 was widened to 8u/0.45u and MNN lengthened to 0.3u/4u, so MNN loads the rising input little, and the latch set from a 30 kohm driver. In the CI sign-off on a clean clone of aa772f1 the trim bench at tt then stopped at the step from code 8 to code 9 (trouble with node vdd) under Gear at both step sizes, and also with reltol 1e-3. The same deck ran through with MN1 at 4u, at 2u, and with the first cut's shifter, so MN1 is 4u/0.45u now. With MNN at 0.3u/4u that still sets the latch from a 30 kohm driver on the shifter alone, and the trim decks of ss_cold_high and ff_hot_low, rerun from their run folders with MN1 at 4u, give the same outputs to 1 uV as with 8u. The next CI sign-off (clean clone of 8f1b9d4) then stopped the stepped transient at ss_cold, at the edge from code 4 to code 5, again with trouble at node vdd. The locked trim rows are therefore taken from a power-up at each code again (benches/trim.py), and the stepped run is its own bench, trim_stepped, with its own row trim_stepped_step (12 to 20 mV), which stands in signoff/pending. Stepping still runs at tt, ff_hot and the six crossings. A power-up per code hid the fault, because the latches then take their state from the inputs while VDD rises. The trim bench now gives 17.90 to 18.01 mV at ss_cold_high, with all 15 trim edges integrated. A latch that does not follow its code at other corners and samples would again show as a step outside 12 to 20 mV.
 
 The stop itself then appeared at the crossing of ff, 105 C and 1.6 V, 7 ns into the step from code 11 to code 12 (`signoff sim benches/crossings.toml trim --corner ff_hot_low`). With the level shifter of the first cut, a shortened deck of that step stopped with "trouble with node vdd", which is the review's case, and with the mended latch it stopped at the same instant with trouble at shifter 12's node weak_source, under Gear and under the trapezoidal rule, at 50 and 10 ns largest steps. It ran through only with reltol relaxed to 1e-3. weak_source is driven by the diode MPD alone, so when nb swings, the coupling through MPW's 100 um channel lifts it above VDD, where the diode is off and nothing holds the node. A 25 fF cap_cmim from weak_source to VDD (CWS) holds it, and the same deck then runs at reltol 1e-4 and gives the same outputs as the relaxed run (1.182576 and 1.199377 V at codes 11 and 12). The trim bench at ff_hot_low now runs all 15 edges at 200 ns steps.
+
+The stop at ss_cold comes from the integration, not from the circuit. The trim_edge bench powers up at code 4, drives code 5 onto the pins at 100 us as the stepped bench does, and runs the edge at 30, 50, 70 and 100 ns largest steps (`signoff sim benches/crossings.toml trim_edge --corner ss_cold`). It stops at 50 ns (timestep too small, trouble with node vdd) and runs through at the other three. The last accepted point is 3.96 ns into the edge. There trim_0 has reached 0.42 V, the decoder's first gates are only beginning to conduct, and nothing in the level shifters has moved yet.
+
+| Node at the last accepted point | Shifter 4 | Shifter 5 |
+|---|---|---|
+| in (tap_sel) | 1.080 V | 0.6 uV |
+| n | 1.599 V | 0.6 uV |
+| nb | 0 V | 1.599 V |
+| weak_source | 1.585 V | 1.585 V |
+| out | 1.599 V | 0 V |
+| out_b | 0 V | 1.599 V |
+
+VDD is 1.5987 V, DVDD 1.0800 V and VOUT 1.1726 V, and the supply draws 2.646 mA. The tap switches' sources sit near 0.44 V, so the switch of tap 4 has 1.15 V of gate drive. The full stepped deck stops from the same state, 3.29 ns into the edge with trim_0 at 0.35 V.
+
+Where the edge is integrated, it is benign and does not depend on the step. In the 30 ns run, tap_sel_4 falls in 181 ps from 6.59 ns into the edge, tap 5 turns on at 8.40 ns and tap 4 turns off at 11.29 ns. VDD moves by 0.02 mV, the supply current by 47 uA and DVDD by 0.44 mV. The fast select edge couples through MN1's gate and takes nb of shifter 4 to -0.25 V and its unused out_b to -0.15 V, and nb of shifter 5 to 1.687 V, 88 mV above VDD. No junction conducts measurably at these biases and -40 C. Shifter 5 sets 7.61 to 7.64 ns into the edge at every step that runs, and VOUT 1 us after the edge agrees to 0.06 mV (1.189732 to 1.189791 V). The full stepped deck, rerun by hand from the run folder of `signoff sim signoff/cuneo_rail.toml trim_stepped --corner ss_cold` with 30 and 70 ns largest steps, runs all 16 codes and gives steps of 17.88 to 18.17 mV at both. Every latch therefore follows its code at ss_cold.
+
+The 50 ns deck of trim_edge was rerun by hand from its run folder with one change at a time.
+
+| Change to the 50 ns deck | Result |
+|---|---|
+| none | stops 3.96 ns into the edge, trouble with node vdd |
+| 100 Newton iterations a time point (itl4) | stops at the same instant |
+| 1e15 ohm resistors that number every node ahead of vdd | stops, trouble with node dvdd |
+| as above, with dvdd numbered after vdd | stops, trouble with node rst_n |
+| trapezoidal rule | runs through |
+| Gear at first order (maxord=1) | runs through |
+
+Whichever node is numbered first is reported, even rst_n, which its 1 kohm holds at DVDD. Newton's iterate is therefore wrong at every node at once, and it stays wrong at steps down to 6e-20 s after a point that was accepted. In the ngspice source, a rejected step is retried from the last Newton iterate, and the kit's compiled PSP devices take their terminal voltages from that iterate, so one failed large step can leave no way back. This mechanism was read, not tested.
+
+Changes to the circuit moved the stop instead of removing it. They were tried on a short deck cut by hand from the stepped bench's run folder (power-up at code 4, code 5 at 100 us), which stops at 50 and 100 ns and runs at 30 and 70 ns as it stands.
+
+| Change to the short deck | Largest steps that stop |
+|---|---|
+| none | 50 and 100 ns |
+| behavioural shifters at codes 4 and 5 | 50 ns (only step run) |
+| behavioural shifters at the other 14 codes | none |
+| behavioural decoder, select edges of 1.3 ns or 114 ps | none |
+| weak pull-up removed from the other 14 shifters | 50 ns |
+| CWS removed from the other 14 shifters | 50 and 70 ns |
+| 10 fF on every shifter's n and nb | 50 ns |
+| 10 fF on every shifter's out and out_b | 50 ns |
+| out_b inverter removed from every shifter but tap 8's | 100 ns |
+| 1 fF on every net of the decoder | 50 ns (only step run) |
+| differential input to every shifter | none |
+
+With the differential input, a standard-cell-sized inverter at DVDD drives MN2, whose source goes to VSS, so the select line drives gates only. The stepped bench then ran at ss_cold on its 50 ns retry (17.88 to 18.17 mV), but trim_edge stopped at 100 ns, 3.80 ns into the edge, so the change was not kept. Because the unchanged circuit runs or stops by the largest step alone, the earlier mends in this section (CWS, MN1 at 4u) may also have moved the stop at their corners rather than removed it. No step setting or tolerance of the benches was changed, and the row trim_stepped_step stays in signoff/pending.
 
 ## Bench operating points
 
