@@ -68,7 +68,7 @@ The cause is in the level shifter. When its input rises, MN2 (gate at DVDD) pass
 
 The stop itself then appeared at the crossing of ff, 105 C and 1.6 V, 7 ns into the step from code 11 to code 12 (`signoff sim benches/crossings.toml trim --corner ff_hot_low`). With the level shifter of the first cut, a shortened deck of that step stopped with "trouble with node vdd", which is the review's case, and with the mended latch it stopped at the same instant with trouble at shifter 12's node weak_source, under Gear and under the trapezoidal rule, at 50 and 10 ns largest steps. It ran through only with reltol relaxed to 1e-3. weak_source is driven by the diode MPD alone, so when nb swings, the coupling through MPW's 100 um channel lifts it above VDD, where the diode is off and nothing holds the node. A 25 fF cap_cmim from weak_source to VDD (CWS) holds it, and the same deck then runs at reltol 1e-4 and gives the same outputs as the relaxed run (1.182576 and 1.199377 V at codes 11 and 12). The trim bench at ff_hot_low now runs all 15 edges at 200 ns steps.
 
-The stop at ss_cold comes from the integration, not from the circuit. The trim_edge bench powers up at code 4, drives code 5 onto the pins at 100 us as the stepped bench does, and runs the edge at 30, 50, 70 and 100 ns largest steps (`signoff sim benches/crossings.toml trim_edge --corner ss_cold`). It stops at 50 ns (timestep too small, trouble with node vdd) and runs through at the other three. The last accepted point is 3.96 ns into the edge. There trim_0 has reached 0.42 V, the decoder's first gates are only beginning to conduct, and nothing in the level shifters has moved yet.
+The stop at ss_cold comes from the integration, not from the circuit. The trim_edge bench powers up at code 4, drives code 5 onto the pins at 100 us as the stepped bench does, and runs the edge at 30, 50, 70 and 100 ns largest steps (`signoff sim benches/crossings.toml trim_edge --corner ss_cold`). It stops at 50 ns (timestep too small, trouble with node vdd) and runs through at the other three. At tt it runs through at all four. The last accepted point is 3.96 ns into the edge. There trim_0 has reached 0.42 V, the decoder's first gates are only beginning to conduct, and nothing in the level shifters has moved yet.
 
 | Node at the last accepted point | Shifter 4 | Shifter 5 |
 |---|---|---|
@@ -79,7 +79,7 @@ The stop at ss_cold comes from the integration, not from the circuit. The trim_e
 | out | 1.599 V | 0 V |
 | out_b | 0 V | 1.599 V |
 
-VDD is 1.5987 V, DVDD 1.0800 V and VOUT 1.1726 V, and the supply draws 2.646 mA. The tap switches' sources sit near 0.44 V, so the switch of tap 4 has 1.15 V of gate drive. The full stepped deck stops from the same state, 3.29 ns into the edge with trim_0 at 0.35 V.
+VDD is 1.5987 V, DVDD 1.0800 V and VOUT 1.1726 V, and the supply draws 2.646 mA. The tap switches' sources sit near 0.44 V, so the switch of tap 4 has 1.15 V of gate drive. The full stepped deck at 50 ns stops from the same state, 3.29 ns into the edge with trim_0 at 0.35 V.
 
 Where the edge is integrated, it is benign and does not depend on the step. In the 30 ns run, tap_sel_4 falls in 181 ps from 6.59 ns into the edge, tap 5 turns on at 8.40 ns and tap 4 turns off at 11.29 ns. VDD moves by 0.02 mV, the supply current by 47 uA and DVDD by 0.44 mV. The fast select edge couples through MN1's gate and takes nb of shifter 4 to -0.25 V and its unused out_b to -0.15 V, and nb of shifter 5 to 1.687 V, 88 mV above VDD. No junction conducts measurably at these biases and -40 C. Shifter 5 sets 7.61 to 7.64 ns into the edge at every step that runs, and VOUT 1 us after the edge agrees to 0.06 mV (1.189732 to 1.189791 V). The full stepped deck, rerun by hand from the run folder of `signoff sim signoff/cuneo_rail.toml trim_stepped --corner ss_cold` with 30 and 70 ns largest steps, runs all 16 codes and gives steps of 17.88 to 18.17 mV at both. Every latch therefore follows its code at ss_cold.
 
@@ -112,7 +112,7 @@ Changes to the circuit moved the stop instead of removing it. They were tried on
 | 1 fF on every net of the decoder | 50 ns (only step run) |
 | differential input to every shifter | none |
 
-With the differential input, a standard-cell-sized inverter at DVDD drives MN2, whose source goes to VSS, so the select line drives gates only. The stepped bench then ran at ss_cold on its 50 ns retry (17.88 to 18.17 mV), but trim_edge stopped at 100 ns, 3.80 ns into the edge, so the change was not kept. Because the unchanged circuit runs or stops by the largest step alone, the earlier mends in this section (CWS, MN1 at 4u) may also have moved the stop at their corners rather than removed it. No step setting or tolerance of the benches was changed, and the row trim_stepped_step stays in signoff/pending.
+With the differential input, a standard-cell-sized inverter at DVDD drives MN2, whose source goes to VSS, so the select line drives gates only. The stepped bench then ran at ss_cold on its 50 ns retry (17.88 to 18.17 mV), but trim_edge stopped at 100 ns, 3.80 ns into the edge, so the change was not kept. The stop at ff_hot_low was of another kind. With CWS taken out again, the stepped run there stops at the first edge at 200 and 50 ns, with trouble at shifter 1's weak_source, which is numbered well after vdd (`signoff sim benches/crossings.toml trim_stepped --corner ff_hot_low`), so that mend stands. Whether MN1 at 4u removed the stop at tt or only moved it was not checked. No step setting or tolerance of the benches was changed, and the row trim_stepped_step stays in signoff/pending.
 
 ## Bench operating points
 
