@@ -28,6 +28,8 @@ HELD_STEPS = (1e-6, poweron.STEP, poweron.FINE_STEP)
 
 # trim pin edges while the part runs
 TRIM_EDGE = 10e-9
+GEAR = ".option method=gear reltol=1e-4"
+TRAPEZOIDAL = ".option method=trap reltol=1e-4"
 
 # supply and load stepping in the held transients
 SUPPLY_EDGE = 10e-6
@@ -58,7 +60,7 @@ def circuit(supply, load=TRIM_LOAD):
     return "\n".join([
         f".include {environment('SIGNOFF_NETLIST')}",
         poweron.with_core(inline(ROOT / "benches" / "fixture.spice"), core),
-        ".option method=gear reltol=1e-4",
+        GEAR,
         "",
         "* supply, and the VCO load falling away below 0.3 V so that VOUT can't be pulled negative",
         f"Vsupply supply 0 {supply}",
@@ -133,15 +135,27 @@ def stepped(codes, vdd, temp, name, load=TRIM_LOAD):
     if len(TRIM_PIN.findall(text)) != 4:
         raise SimulationFailed("the bench fixture does not have the four trim pin sources")
 
-    def deck(step):
-        lines = [f"* trim codes stepped at {temp} C and {vdd} V", text, ".control", "set num_threads=1",
+    def deck(step, body=text):
+        lines = [f"* trim codes stepped at {temp} C and {vdd} V", body, ".control", "set num_threads=1",
                  "reset", f"set temp = {temp}", f"tran {step:g} {ends[-1]:.9g}"]
         for index, end in enumerate(ends):
             lines += readings(index, end)
         return "\n".join(lines + [".endc", ".end"]) + "\n"
 
+    # Second-order Gear can fail its Newton solve on a trim edge at every node
+    # at once (ss_cold, code 4 to 5, at 200 and 50 ns), so the trapezoidal rule
+    # takes the deck over, and the log says so.
     path = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
-    values, drift = settled_values(poweron.run_stepped(path, deck), len(codes), path)
+    try:
+        log = poweron.run_stepped(path, deck)
+    except SimulationFailed as error:
+        if "imestep too small" not in str(error) or GEAR not in text:
+            raise
+        print(f"{path.name} stopped under Gear; rerunning under the trapezoidal rule at "
+              f"{poweron.FINE_STEP * 1e9:g} ns steps", flush=True)
+        path.write_text(deck(poweron.FINE_STEP, text.replace(GEAR, TRAPEZOIDAL)))
+        log = poweron.run(path)
+    values, drift = settled_values(log, len(codes), path)
     print(f"{name}: codes {', '.join(map(str, codes))} stepped, largest change over the last 5 us {drift * 1e3:.3f} mV",
           flush=True)
     return dict(zip(codes, values))

@@ -64,7 +64,7 @@ The taps were graded for equal 17.5 mV steps at tt, which puts the span above co
 
 The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stopped 4 ns into its edge at ss_cold ("timestep too small", trouble at node vdd). The same step was first run on the landed circuit from the iq bench's ss_cold run folder, at 2.5 mA, with the pins driven through their 1 kohm: with 10 ns and 1 ns edges under Gear, with 1 ns edges under the trapezoidal rule, at 200 ns largest steps, and with a 0.1 ns edge through 1 ohm. All five ran through, and the output moved from 1.1369 to 1.1548 V within 0.15 us, so the stop itself was not reproduced. The trim bench was then changed to drive the codes from 0 to 15 in one transient while the part runs, and its first run at the crossing of ss, -40 C and 3.6 V (`signoff sim benches/crossings.toml trim --corner ss_cold_high`) gave steps of 0.02 and 60.94 mV. Codes 1 to 3 and 9 to 11 gave the same output. Reading the tap lines showed that no tap was on at codes 1 to 3. The decoder's output had risen only to 0.86 V, and the level shifter's latch had not set.
 
-The cause is in the level shifter. When its input rises, MN2 (gate at DVDD) passes the input onto node n, which MNN holds low while nb is high, so the decoder's output sags. MN1 must then pull nb down against MPB, whose gate is at 0 V with 3.6 V across it. At ss and -40 C a standard-cell output at 1.08 V loses that race. On the shifter alone (ss_cold_high models, input through 10 kohm), MN1 at 2u/0.45u and MNN at 0.3u/0.45u left the input at 0.81 V and the latch unset, and a 30 kohm driver failed even with MN1 at 8u. MN1 was widened to 8u/0.45u and MNN lengthened to 0.3u/4u, so MNN loads the rising input little, and the latch set from a 30 kohm driver. In the CI sign-off on a clean clone of aa772f1 the trim bench at tt then stopped at the step from code 8 to code 9 (trouble with node vdd) under Gear at both step sizes, and also with reltol 1e-3. The same deck ran through with MN1 at 4u, at 2u, and with the first cut's shifter, so MN1 is 4u/0.45u now. With MNN at 0.3u/4u that still sets the latch from a 30 kohm driver on the shifter alone, and the trim decks of ss_cold_high and ff_hot_low, rerun from their run folders with MN1 at 4u, give the same outputs to 1 uV as with 8u. The next CI sign-off (clean clone of 8f1b9d4) then stopped the stepped transient at ss_cold, at the edge from code 4 to code 5, again with trouble at node vdd. The locked trim rows are therefore taken from a power-up at each code again (benches/trim.py), and the stepped run is its own bench, trim_stepped, with its own row trim_stepped_step (12 to 20 mV), which stands in signoff/pending. Stepping still runs at tt, ff_hot and the six crossings. A power-up per code hid the fault, because the latches then take their state from the inputs while VDD rises. The trim bench now gives 17.90 to 18.01 mV at ss_cold_high, with all 15 trim edges integrated. A latch that does not follow its code at other corners and samples would again show as a step outside 12 to 20 mV.
+The cause is in the level shifter. When its input rises, MN2 (gate at DVDD) passes the input onto node n, which MNN holds low while nb is high, so the decoder's output sags. MN1 must then pull nb down against MPB, whose gate is at 0 V with 3.6 V across it. At ss and -40 C a standard-cell output at 1.08 V loses that race. On the shifter alone (ss_cold_high models, input through 10 kohm), MN1 at 2u/0.45u and MNN at 0.3u/0.45u left the input at 0.81 V and the latch unset, and a 30 kohm driver failed even with MN1 at 8u. MN1 was widened to 8u/0.45u and MNN lengthened to 0.3u/4u, so MNN loads the rising input little, and the latch set from a 30 kohm driver. In the CI sign-off on a clean clone of aa772f1 the trim bench at tt then stopped at the step from code 8 to code 9 (trouble with node vdd) under Gear at both step sizes, and also with reltol 1e-3. The same deck ran through with MN1 at 4u, at 2u, and with the first cut's shifter, so MN1 is 4u/0.45u now. With MNN at 0.3u/4u that still sets the latch from a 30 kohm driver on the shifter alone, and the trim decks of ss_cold_high and ff_hot_low, rerun from their run folders with MN1 at 4u, give the same outputs to 1 uV as with 8u. The next CI sign-off (clean clone of 8f1b9d4) then stopped the stepped transient at ss_cold, at the edge from code 4 to code 5, again with trouble at node vdd. The locked trim rows are therefore taken from a power-up at each code again (benches/trim.py), and the stepped run is its own bench, trim_stepped, with its own row trim_stepped_step (12 to 20 mV), which stood in signoff/pending until the mend below. Stepping still runs at tt, ff_hot and the six crossings. A power-up per code hid the fault, because the latches then take their state from the inputs while VDD rises. The trim bench now gives 17.90 to 18.01 mV at ss_cold_high, with all 15 trim edges integrated. A latch that does not follow its code at other corners and samples would again show as a step outside 12 to 20 mV.
 
 The stop itself then appeared at the crossing of ff, 105 C and 1.6 V, 7 ns into the step from code 11 to code 12 (`signoff sim benches/crossings.toml trim --corner ff_hot_low`). With the level shifter of the first cut, a shortened deck of that step stopped with "trouble with node vdd", which is the review's case, and with the mended latch it stopped at the same instant with trouble at shifter 12's node weak_source, under Gear and under the trapezoidal rule, at 50 and 10 ns largest steps. It ran through only with reltol relaxed to 1e-3. weak_source is driven by the diode MPD alone, so when nb swings, the coupling through MPW's 100 um channel lifts it above VDD, where the diode is off and nothing holds the node. A 25 fF cap_cmim from weak_source to VDD (CWS) holds it, and the same deck then runs at reltol 1e-4 and gives the same outputs as the relaxed run (1.182576 and 1.199377 V at codes 11 and 12). The trim bench at ff_hot_low now runs all 15 edges at 200 ns steps.
 
@@ -112,7 +112,7 @@ Changes to the circuit moved the stop instead of removing it. They were tried on
 | 1 fF on every net of the decoder | 50 ns (only step run) |
 | differential input to every shifter | none |
 
-With the differential input, a standard-cell-sized inverter at DVDD drives MN2, whose source goes to VSS, so the select line drives gates only. The stepped bench then ran at ss_cold on its 50 ns retry (17.88 to 18.17 mV), but trim_edge stopped at 100 ns, 3.80 ns into the edge, so the change was not kept. The stop at ff_hot_low was of another kind. With CWS taken out again, the stepped run there stops at the first edge at 200 and 50 ns, with trouble at shifter 1's weak_source, which is numbered well after vdd (`signoff sim benches/crossings.toml trim_stepped --corner ff_hot_low`), so that mend stands. Whether MN1 at 4u removed the stop at tt or only moved it was not checked. No step setting or tolerance of the benches was changed, and the row trim_stepped_step stays in signoff/pending.
+With the differential input, a standard-cell-sized inverter at DVDD drives MN2, whose source goes to VSS, so the select line drives gates only. The stepped bench then ran at ss_cold on its 50 ns retry (17.88 to 18.17 mV), but trim_edge stopped at 100 ns, 3.80 ns into the edge, so the change was not kept. The stop at ff_hot_low was of another kind. With CWS taken out again, the stepped run there stops at the first edge at 200 and 50 ns, with trouble at shifter 1's weak_source, which is numbered well after vdd (`signoff sim benches/crossings.toml trim_stepped --corner ff_hot_low`), so that mend stands. Whether MN1 at 4u removed the stop at tt or only moved it was not checked. The mend is therefore in the integration. When the stepped deck stops under Gear at both 200 and 50 ns, benches/rail.py reruns it once under the trapezoidal rule at 50 ns steps, with the same reltol of 1e-4, and the log says so. At ss_cold the trim_stepped bench then runs all 16 codes on that rerun and gives steps of 17.88 to 18.17 mV (`signoff sim signoff/cuneo_rail.toml trim_stepped --corner ss_cold`), the same to 0.01 mV as the trim bench, which powers up at each code, and the same as the Gear runs at 30 and 70 ns above. The decks that run under Gear are not rerun, so tt and ff_hot keep their figures.
 
 ## Bench operating points
 
