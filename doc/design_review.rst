@@ -209,6 +209,9 @@ cases that the benches did not hold. Each case below was reproduced or recompute
        weak_source, which floated above VDD when the latch switched (reproduced at ff,
        105 C, 1.6 V); a 25 fF capacitor to VDD holds it. At ss, -40 C and 3.6 V the
        latch could also not be set while the part ran, because MNN loaded the decoder's
-       output through MN2; MN1 is 4u and MNN 0.3u/4u now.
+       output through MN2; MN1 is 4u and MNN 0.3u/4u now. The later stop at ss_cold,
+       code 4 to 5, is the integration: second-order Gear fails its Newton solve before
+       any shifter moves, so a stepped deck that stops under Gear is rerun under the
+       trapezoidal rule.
      - trim_stepped at every corner and trim at the crossings, stepping the code while
-       the part runs; the stepped run still stops at ss_cold, and its row is pending.
+       the part runs; trim_edge at ss_cold for the integration stop.
