@@ -55,6 +55,7 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 - With the DVDD decoupling and the amplifier's new mirrors, the 1.6 V power-up of the dropout bench stopped at 35.2 us ("timestep too small, trouble with node dvdd"), where the amplifier's start-up mute releases near VOUT = 0.9 V. It runs through at 50 ns steps, so every power-up that stops this way is run once more at 50 ns, and the log says so. At ss_cold the trim bench's power-ups at codes 10 and 14 stopped there even at 50 ns, because the inverter node snb, which drives the mute device MPK, had only its drain capacitance and switched in one step. A 0.1 pF cap_cmim on snb (CSNB) makes the mute let go over tens of nanoseconds, and all 16 codes then run at 200 ns steps (`signoff sim signoff/cuneo_rail.toml trim --corner ss_cold`: 17.75 to 17.94 mV).
 - The startup bench solved its 5 mA operating point from the 0 mA seed, which failed at ss_cold. Each load case now has its own power-up seed (`--each case=0,1`).
 - On the extracted core the start-up bench took 5.5 minutes for one of its four load cases at tt, and the line-step bench 11 minutes for four, which would have pushed CI past 30 minutes. Their largest time steps went from 20 ns to 100 ns (start-up, line step) and from 10 ns to 50 ns (load step), and the start-up record from 420 to 290 us, with the dip after 130 us instead of 200 us, so that each ramp still has more than 100 us to settle in. Each line-step edge now has a window of at least 105 us, because a window shorter than the 100 us row would pass an output that never settles. At tt the load step gave 30.28 mV and 2.99 us against 30.74 mV and 2.96 us at the finer step, and the start-up bench ran its four cases in 290 s (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`, and likewise startup).
+- The last CI run before the drawn core's redesign took about 43 minutes on 8 cores, above the 30 minute target. The accuracy bench runs 20 mismatch samples at each of the three corners, and one sample took 168 s at ss_cold, so those 60 runs were most of the sign-off. Each held transient now powers up in 70 us instead of 100 us, gives each supply step 30 us instead of 40 us, and takes time steps of up to 1 us instead of 200 ns, because the output only settles between edges. A dwell of 12 us after a load step was tried too, but at ss_cold the release from 5 to 0 mA still moved 0.13 mV in its last 5 us and failed the bench, so the load dwell stays at 20 us. At ss_cold the accuracy bench's nominal sample then took 95 s and printed the same 30 outputs to 10 uV, and the regulation, TC and trim benches printed the same figures as before (`signoff sim signoff/cuneo_rail.toml trimmed --corner ss_cold --samples 0`, and likewise regulation, tc and trim, before and after).
 
 ## Trim span above the default code
 
