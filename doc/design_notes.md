@@ -48,7 +48,7 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 - An ideal current-sink load pulled VOUT to -28 V whenever a solve landed with the pass device off, and those points broke convergence for the next one. The VCO load is a current that falls away below 0.3 V.
 - Tian's formula, fed with 10-digit wrdata values, flipped sign where |T| exceeds 1e5. The loop bench uses Middlebrook's form with v(vout) and v(fb) written directly.
 - The startup bench first measured overshoot from the end of the returning ramp and missed the peak, which comes while VDD is still rising. Overshoot now counts from the start of each ramp.
-- The trim search first stepped the TRIM pins through all 16 codes in one transient, with 10 ns edges through 1 kΩ. It stopped with "timestep too small, trouble with node vdd" in 10 of 20 mismatch samples at tt, always a few nanoseconds into a trim edge. The node that moved was DVDD, which the bench fed through 10 Ω with no capacitance, so the decoder's crowbar current at each edge pulled down the gates of all 16 level shifters' weak pull-ups. Every bench now gives DVDD and VDD their pad and local decoupling (10 pF each), and the decoder's select lines and the trim inputs carry estimated wire loads (10 fF and 30 fF). With these, 7 of the 9 sample decks that had stopped ran through (rerun by hand from their run folders), but after the change to the amplifier's mirrors (see Error amplifier and pass device) the nominal tt search stopped again, with Gear and with the trapezoidal rule. The search now applies each code before the supply comes up, as strapped pins are, and reads the output at the end of a 100 us power-up. It starts at code 8, jumps by the nominal step and walks until the nearest code tried has both neighbours tried, which takes two or three power-ups, and the trim bench powers up at all 16 codes. No trim edge is integrated, and no latch has to flip in a DC solve.
+- The trim search first stepped the TRIM pins through all 16 codes in one transient, with 10 ns edges through 1 kΩ. It stopped with "timestep too small, trouble with node vdd" in 10 of 20 mismatch samples at tt, always a few nanoseconds into a trim edge. The node that moved was DVDD, which the bench fed through 10 Ω with no capacitance, so the decoder's crowbar current at each edge pulled down the gates of all 16 level shifters' weak pull-ups. Every bench now gives DVDD and VDD their pad and local decoupling (10 pF each), and the decoder's select lines and the trim inputs carry estimated wire loads (10 fF and 30 fF). With these, 7 of the 9 sample decks that had stopped ran through (rerun by hand from their run folders), but after the change to the amplifier's mirrors (see Error amplifier and pass device) the nominal tt search stopped again, with Gear and with the trapezoidal rule. The search now applies each code before the supply comes up, as strapped pins are, and reads the output at the end of a power-up (100 us then, 70 us since the decks were shortened, see below). It starts at code 8, jumps by the nominal step and walks until the nearest code tried has both neighbours tried, which takes two or three power-ups, and the trim bench powers up at all 16 codes. No trim edge is integrated, and no latch has to flip in a DC solve.
 - The first CI run crashed inside the sign-off because the disk filled. Each power-up seed wrote every node at every time step, up to 2.2 GB for one mismatch sample. A seed now keeps only the last microsecond of its power-up.
 - The held points of the accuracy bench were DC solves seeded from one power-up at 27 C and 3.3 V. At -40 C and 1.6 V they failed and each took a power-up of its own, and the 30 solves took longer than the search. The points are now read from one transient for each temperature, which powers up at the highest supply and then steps the supply down and the load across. A point whose output still moves by more than 0.1 mV over the last 5 us of its dwell fails the bench. For mismatch sample 1 at tt both methods give the same lowest and highest output to 1 uV (1.19470 and 1.22259 V). The TC bench holds its code the same way, so the DC method and its per-point fallback are gone.
 - At ss_cold every DC solve seeded from a power-up fell back to ngspice's transient operating point. That fallback ends while the amplifier's kn timer is still at 1.0 V, so VOUT read 0 V (psrr, dropout, loop, load_step, startup). The seed left the trim logic, the tap lines and the level shifters at 0 V, and at DVDD 1.08 V and -40 C Newton could not raise them. Every seed is powered up at its deck's own code, so these nodes are now seeded too, and the psrr solve at 2.5 V converges at once (1.2444 V). A singular matrix that ngspice recovers from by gmin stepping no longer fails a bench.
