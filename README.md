@@ -4,7 +4,7 @@ cuneo-rail is a buffered 1.20 V reference on IHP SG13G2 for the synthesizer supp
 
     Vout = (1 + R2/R1)·VCTAT + R2·IPTAT
 
-where a threshold-referenced CTAT generator, supplied from the output, holds the error amplifier's inverting input, and a weak-inversion PTAT source sinks its current at the selected ladder tap and also biases the amplifier. R1‖R2 sets the temperature coefficient and R2 the level. A 4-bit trim moves the tap along one resistor string in graded steps of about 17.5 mV. The error amplifier is a current-mirror OTA with a push-pull output referenced to VDD, Miller-compensated across a PMOS pass device, with a 200 pF on-chip output capacitor. The technique follows the buffered PTAT-plus-CTAT reference letter (section "Proposed architecture").
+where a CTAT generator referenced to a bipolar emitter, supplied from the output, holds the error amplifier's inverting input, and a weak-inversion PTAT source sinks its current at the selected ladder tap and also biases the amplifier. R1‖R2 sets the temperature coefficient and R2 the level. A 4-bit trim moves the tap along one resistor string in graded steps of about 17.5 mV. The error amplifier is a current-mirror OTA with a push-pull output referenced to VDD, Miller-compensated across a PMOS pass device, with a 200 pF on-chip output capacitor. The technique follows the buffered PTAT-plus-CTAT reference letter (section "Proposed architecture").
 
 ```
  VDD 1.6-3.6 V ───┬───────────────────┬──────────────────────┐            DVDD 1.2 V   TRIM[3:0] RST_N

@@ -18,6 +18,16 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 ## CTAT generator
 
 - The slope is limited to about -0.73 mV/K. The corner window of 0.28 to 0.45 V for VCTAT leaves room for no more, because the process shift of the threshold takes about 70 mV of the 170 mV window.
+- VCTAT was first a fixed fraction of an hv NMOS diode's VGS (MD 200u/4u, fed by 9 rppd units of 80u from vout, with an rhigh divider of 3 top and 7 bottom units of 60u), so the untrimmed output followed the threshold across process (see The drawn core). The diode is now a pnpMPA emitter of 2u by 8u with its base and collector at vss, fed by 8 rppd units of 80u from vout. The rhigh divider of 5 and 5 units hangs from the tap between the seventh and eighth feed units, not from the emitter. VCTAT is then about 0.43 of VBE plus 0.08 of VOUT, and the share of VOUT brings the slope from the emitter's -1.7 mV/K back to that of the old generator, so R2/R1 at code 8 (91.69 and 95.31 kΩ) still gives a flat output. The feed tap, the divider ratio and the emitter area were chosen from a scan against the old generator's curve at tt. The saturation current of pnpMPA moves by 0.87 and 1.13 times at the kit's HBT corners, which signoff's ss_cold and ff_hot take through their hbt setting, and the feed's resistor corner moves the emitter current by about 10 %, so VCTAT at 27 C moves by 1.6 mV across the three corners. The generator alone gives the figures below over -40 to 105 C, fed at 1.2 V and at 1.12 V (`signoff sim benches/design/ctat.toml ctat_sweep --corner tt --schematic`, and likewise for ss_cold and ff_hot).
+
+| Corner | VCTAT at 27 C | Slope | VCTAT over temperature and feed | Largest feed current |
+|---|---|---|---|---|
+| tt | 375.5 mV | -0.716 mV/K | 312.0 to 422.9 mV | 3.83 uA |
+| ss_cold | 375.8 mV | -0.713 mV/K | 312.6 to 423.1 mV | 3.48 uA |
+| ff_hot | 374.2 mV | -0.718 mV/K | 310.4 to 421.7 mV | 4.28 uA |
+
+- A resistor-fed emitter has no zero-current state. The startup_blocks bench at ss_cold (1.6 V, -40 C, output stand-in ramped from 0 V) settles VCTAT to 1 % in 0.15 us at 422.2 mV (`signoff sim signoff/cuneo_rail.toml startup_blocks --corner ss_cold`).
+- The share of VOUT raises the generator's line sensitivity from the 0.049 V/V that xschem/trim_ladder_gen.py assumes to 91 to 93 mV/V (ctat_sweep, line_mv_per_v). This cuts the loop's DC feedback factor, R1/(R1 + R2) less the line sensitivity, from 0.46 to 0.42 and widens every trim step by about 10 %. The trim bench gives steps of 19.14 to 19.50 mV and spans of 12.81 % below and 11.38 % above code 8 at tt (`signoff sim signoff/cuneo_rail.toml trim --corner tt`), against 17.23 to 17.85 mV before. Re-grading the ladder with `python3 xschem/trim_ladder_gen.py --line 0.0915 --vctat 0.3755` brings the steps back to 17.5 and 17.8 mV at code 8 and above, but it lengthens R1's end piece from 14.25 to 17.33 um and R2's from 11.08 to 14.78 um, and those pieces would reach the ladder's channel tracks. The drawn ladder is therefore kept, and the steps stand closer to the 20 mV limit.
 
 ## Error amplifier and pass device
 
@@ -78,4 +88,14 @@ ngspice's per-instance totals are wrong for the kit's compiled devices (MPM2 rea
 
 ## The drawn core
 
-The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench, with tap 8 held on and 5 mA and 200 pF on the output, gives 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and meets the row at tt. Tap 8 is the untrimmed output. With VCTAT a fixed fraction of an NMOS threshold, zero slope over temperature puts the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moves by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner. The trim takes this out (the whole IP's function rows, trimmed at the corner, are met), but the core alone at a fixed tap can't hold ±30 mV across process with this generator. A CTAT generator whose fraction tracks the process, or a PTAT term that rises as the threshold falls, would be needed. No attempt has been made yet, and the row stands in signoff/pending.
+The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench holds tap 8 on, which is the untrimmed output, with 5 mA and 200 pF on the output. With VCTAT taken from an NMOS threshold it gave 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and met the row at tt. Zero slope over temperature put the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moved by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner.
+
+The first attempt on the row takes VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. With a 2u by 10u emitter the core gave 1.1909 V at tt, 1.1821 V at ss_cold and 1.1946 V at ff_hot, the same on the schematic and extracted. The 2u by 8u emitter raises VBE by about 6 mV and the output by about 5 mV, which centres the three corners in the window. The row is now met at every corner.
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 1.1965 V | 1.1965 V |
+| ss_cold | 1.1865 V | 1.1864 V |
+| ff_hot | 1.2015 V | 1.2015 V |
+
+The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the end of the feed string comes down to the emitter on Metal2, to the left of the tap that feeds the divider. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 16p and p = 20u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1965 to 1.2007 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`).
