@@ -151,22 +151,21 @@ def draw_ctat_gen(layout):
     spine(cell, 0.25, bottom_tie - 0.3, top_tie + 0.3)
     spine(cell, width - 0.5, bottom_tie - 0.3, 108.25)
     diode_x, diode_y = 8.0, 12.5
-    device(cell, "pnpMPA", diode_x, diode_y, w="2u", l="8u")
+    device(cell, "pnpMPA", diode_x, diode_y, w="1u", l="2u")
 
     # tie the base ring to the collector ring and the collector to the lower tie
-    box(cell, "Metal1", diode_x - 3.75, diode_y - 1.0, diode_x - 1.41, diode_y + 1.0)
-    box(cell, "Metal1", diode_x - 1.0, bottom_tie - 0.3, diode_x + 1.0, diode_y - 6.66)
+    box(cell, "Metal1", diode_x - 2.75, diode_y - 0.5, diode_x - 0.91, diode_y + 0.5)
+    box(cell, "Metal1", diode_x - 1.0, bottom_tie - 0.3, diode_x + 1.0, diode_y - 2.66)
 
     # place the resistor rows
     base = top_tie + 2.11
     feedback = Resistors(cell, "rppd", 11, 80, 2.5, base)
     divider = Resistors(cell, "rhigh", 12, 60, 25.0, base)
 
-    # join the rppd string, which ends at the top of unit 8
+    # join the rppd string
     for i in (1, 3, 5, 7):
         feedback.join(i, i + 1, "bottom")
-    for i in (2, 4, 6):
-        feedback.join(i, i + 1, "top")
+        feedback.join(i + 1, i + 2, "top")
 
     # join the rhigh string
     for i in (1, 3, 5, 7, 9):
@@ -174,22 +173,15 @@ def draw_ctat_gen(layout):
     for i in (2, 4, 6, 8):
         divider.join(i, i + 1, "bottom")
 
-    # feed the divider from the tap between units 7 and 8
-    tap_y = feedback.end("bottom")
-    via1(cell, feedback.centre(7), tap_y)
-    via1(cell, divider.centre(1), tap_y)
-    track(cell, tap_y, feedback.centre(7), divider.centre(1))
-
-    # bring the string's end down to the emitter, left of the tap
-    emitter_x, end_y = feedback.centre(6) - 1.5, feedback.end("top")
-    via1(cell, feedback.centre(8), end_y)
-    track(cell, end_y, emitter_x, feedback.centre(8))
-    box(cell, "Metal2", emitter_x - 0.19, diode_y - 0.19, emitter_x + 0.19, end_y + 0.19)
+    # drop the string ends onto the emitter
     via1(cell, diode_x, diode_y)
-    track(cell, diode_y, diode_x, emitter_x)
+    track(cell, diode_y, diode_x, divider.centre(1))
+    for x in (feedback.centre(9), divider.centre(1)):
+        via1(cell, x, feedback.end("bottom"))
+        box(cell, "Metal2", x - 0.19, diode_y, x + 0.19, feedback.end("bottom") + 0.145)
 
     # tie the dummies and the foot
-    for row, units in ((feedback, (0, 9, 10)), (divider, (0, 11))):
+    for row, units in ((feedback, (0, 10)), (divider, (0, 11))):
         for i in units:
             row.lead(i, "bottom", top_tie)
             row.lead(i, "top", height - 2.5, via=True)

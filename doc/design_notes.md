@@ -18,16 +18,17 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 ## CTAT generator
 
 - The slope is limited to about -0.73 mV/K. The corner window of 0.28 to 0.45 V for VCTAT leaves room for no more, because the process shift of the threshold takes about 70 mV of the 170 mV window.
-- VCTAT was first a fixed fraction of an hv NMOS diode's VGS (MD 200u/4u, fed by 9 rppd units of 80u from vout, with an rhigh divider of 3 top and 7 bottom units of 60u), so the untrimmed output followed the threshold across process (see The drawn core). The diode is now a pnpMPA emitter of 2u by 8u with its base and collector at vss, fed by 8 rppd units of 80u from vout. The rhigh divider of 5 and 5 units hangs from the tap between the seventh and eighth feed units, not from the emitter. VCTAT is then about 0.43 of VBE plus 0.08 of VOUT, and the share of VOUT brings the slope from the emitter's -1.7 mV/K back to that of the old generator, so R2/R1 at code 8 (91.69 and 95.31 kΩ) still gives a flat output. The feed tap, the divider ratio and the emitter area were chosen from a scan against the old generator's curve at tt. The saturation current of pnpMPA moves by 0.87 and 1.13 times at the kit's HBT corners, which signoff's ss_cold and ff_hot take through their hbt setting, and the feed's resistor corner moves the emitter current by about 10 %, so VCTAT at 27 C moves by 1.6 mV across the three corners. The generator alone gives the figures below over -40 to 105 C, fed at 1.2 V and at 1.12 V (`signoff sim benches/design/ctat.toml ctat_sweep --corner tt --schematic`, and likewise for ss_cold and ff_hot).
+- VCTAT was first a fixed fraction of an hv NMOS diode's VGS (MD 200u/4u, fed by 9 rppd units of 80u from vout, with an rhigh divider of 3 top and 7 bottom units of 60u), so the untrimmed output followed the threshold across process (see The drawn core). VCTAT is now half of a pnpMPA emitter's VBE. The emitter (1u by 2u, base and collector at vss) is fed by the same 9 rppd units, and the rhigh divider has 5 top and 5 bottom units. A small emitter at 3 uA works near 0.75 V, where VBE falls by only 1.46 mV/K, so half of it has the old generator's slope and R2/R1 at code 8 (91.69 and 95.31 kΩ) still gives a flat output. The saturation current of pnpMPA moves to 0.87 and 1.13 times nominal at the kit's HBT corners, which signoff's ss_cold and ff_hot take through their hbt setting, and the feed's resistor corner moves the emitter current by about 10 %. VCTAT at 27 C therefore moves by only 0.4 mV across the three corners. The generator alone gives the figures below over -40 to 105 C, fed at 1.2 V and at 1.12 V (`signoff sim benches/design/ctat.toml ctat_sweep --corner tt --schematic`, and likewise for ss_cold and ff_hot).
 
-| Corner | VCTAT at 27 C | Slope | VCTAT over temperature and feed | Largest feed current |
-|---|---|---|---|---|
-| tt | 375.5 mV | -0.716 mV/K | 312.0 to 422.9 mV | 3.83 uA |
-| ss_cold | 375.8 mV | -0.713 mV/K | 312.6 to 423.1 mV | 3.48 uA |
-| ff_hot | 374.2 mV | -0.718 mV/K | 310.4 to 421.7 mV | 4.28 uA |
+| Corner | VCTAT at 27 C | Slope | VCTAT over temperature and feed | Line sensitivity | Largest feed current |
+|---|---|---|---|---|---|
+| tt | 374.9 mV | -0.731 mV/K | 313.9 to 423.1 mV | 46 mV/V | 3.00 uA |
+| ss_cold | 374.5 mV | -0.729 mV/K | 313.8 to 422.7 mV | 43 mV/V | 2.73 uA |
+| ff_hot | 374.5 mV | -0.732 mV/K | 313.1 to 422.7 mV | 51 mV/V | 3.34 uA |
 
-- A resistor-fed emitter has no zero-current state. The startup_blocks bench at ss_cold (1.6 V, -40 C, output stand-in ramped from 0 V) settles VCTAT to 1 % in 0.15 us at 422.2 mV (`signoff sim signoff/cuneo_rail.toml startup_blocks --corner ss_cold`).
-- The share of VOUT raises the generator's line sensitivity from the 0.049 V/V that xschem/trim_ladder_gen.py assumes to 91 to 93 mV/V (ctat_sweep, line_mv_per_v). This cuts the loop's DC feedback factor, R1/(R1 + R2) less the line sensitivity, from 0.46 to 0.42 and widens every trim step by about 10 %. The trim bench gives steps of 19.14 to 19.50 mV and spans of 12.81 % below and 11.38 % above code 8 at tt (`signoff sim signoff/cuneo_rail.toml trim --corner tt`), against 17.23 to 17.85 mV before. Re-grading the ladder with `python3 xschem/trim_ladder_gen.py --line 0.0915 --vctat 0.3755` brings the steps back to 17.5 and 17.8 mV at code 8 and above, but it lengthens R1's end piece from 14.25 to 17.33 um and R2's from 11.08 to 14.78 um, and those pieces would reach the ladder's channel tracks. The drawn ladder is therefore kept, and the steps stand closer to the 20 mV limit.
+- The first bipolar try used a 2u by 8u emitter and hung the divider from the tap between the seventh and eighth of 8 feed units, so that VCTAT was about 0.43 of VBE plus 0.08 of VOUT. The larger emitter works at a lower VBE, which falls faster with temperature, and the share of VOUT brought the slope back to -0.72 mV/K. It met the core row (see The drawn core), but it doubled the generator's line sensitivity to 92 mV/V, against the 0.049 V/V that xschem/trim_ladder_gen.py grades the taps for. That cut the loop's DC feedback factor, R1/(R1 + R2) less the line sensitivity, from 0.46 to 0.42 and widened every trim step by about 10 %, to 19.14 to 19.50 mV at tt and 18.97 to 19.45 mV at ss_cold (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and likewise). Re-grading the taps for 0.0915 V/V (`python3 xschem/trim_ladder_gen.py --line 0.0915 --vctat 0.3755`) would have lengthened R1's end piece from 14.25 to 17.33 um and R2's from 11.08 to 14.78 um, which brings their heads up among the ladder's channel tracks, so it was not drawn. The small emitter needs no share of VOUT and was found by a scan of emitter sizes, feed lengths and divider ratios against the old generator's curve at tt.
+- A resistor-fed emitter has no zero-current state. The startup_blocks bench at ss_cold (1.6 V, -40 C, the output stand-in ramped from 0 V) settles VCTAT to 1 % within 0.16 us of the ramp's end, at 422.3 mV (`signoff sim signoff/cuneo_rail.toml startup_blocks --corner ss_cold`).
+- The kit's mismatch library gives pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry none from the emitter. A 2 um² emitter will match worse in silicon than the old 800 um² diode.
 
 ## Error amplifier and pass device
 
@@ -90,12 +91,12 @@ ngspice's per-instance totals are wrong for the kit's compiled devices (MPM2 rea
 
 The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench holds tap 8 on, which is the untrimmed output, with 5 mA and 200 pF on the output. With VCTAT taken from an NMOS threshold it gave 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and met the row at tt. Zero slope over temperature put the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moved by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner.
 
-The first attempt on the row takes VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. With a 2u by 10u emitter the core gave 1.1909 V at tt, 1.1821 V at ss_cold and 1.1946 V at ff_hot, the same on the schematic and extracted. The 2u by 8u emitter raises VBE by about 6 mV and the output by about 5 mV, which centres the three corners in the window. The row is now met at every corner.
+Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. The first, a 2u by 8u emitter fed from a tap of the feed string, gave 1.1965 V at tt, 1.1864 V at ss_cold and 1.2015 V at ff_hot on the extracted core, but it widened the trim steps to 19.5 mV. The second, a 1u by 2u emitter with the divider straight across it, meets the row at every corner and leaves the trim steps alone.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt | 1.1965 V | 1.1965 V |
-| ss_cold | 1.1865 V | 1.1864 V |
-| ff_hot | 1.2015 V | 1.2015 V |
+| tt | 1.1954 V | 1.1954 V |
+| ss_cold | 1.1870 V | 1.1869 V |
+| ff_hot | 1.1994 V | 1.1994 V |
 
-The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the end of the feed string comes down to the emitter on Metal2, to the left of the tap that feeds the divider. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 16p and p = 20u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1965 to 1.2007 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`).
+The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the ends of the feed string and the divider come down to the emitter on Metal2. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 2p and p = 6u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1954 to 1.1993 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`).
