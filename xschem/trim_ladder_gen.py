@@ -125,9 +125,9 @@ def main():
     parser.add_argument("--iptat", type=float, default=5.062e-6, help="IPTAT at tt 27 C, A")
     parser.add_argument("--line", type=float, default=0.049, help="dVCTAT/dVout, V/V")
     parser.add_argument("--step", type=float, default=17.5e-3, help="output step per code at and below the default, V")
-    # Seven steps above the default code must span 10 %; at 17.5 mV the span was
-    # 9.96 % at ss, 105 C and 1.6 V.
-    parser.add_argument("--up-step", type=float, default=17.8e-3, help="output step per code above the default, V")
+    # Seven steps above the default code must span 10 %. At ss, 105 C and 1.6 V the
+    # span was 9.96 % with 17.5 mV, and 9.82 % with 17.8 mV once VCTAT came from an emitter.
+    parser.add_argument("--up-step", type=float, default=18.4e-3, help="output step per code above the default, V")
     parser.add_argument("--sense-width", type=float, default=2.0, help="um")
     parser.add_argument("--force-width", type=float, default=4.0, help="um")
     parser.add_argument("--feedforward-side", type=float, default=32.0, help="um, about 1.5 pF")

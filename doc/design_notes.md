@@ -71,6 +71,16 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 
 The taps were graded for equal 17.5 mV steps at tt, which puts the span above code 8 at 7 steps, 122.5 mV or 10.2 % of 1.2 V. At the crossing of ss, 105 C and 1.6 V the trim bench gave 9.96 % (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), just below the 10 % row. The seven steps above code 8 are now graded for 17.8 mV (xschem/trim_ladder_gen.py, --up-step), which lengthens the seven tap pieces above tap 8 by 0.06 to 0.08 um and shortens R1's end piece from 14.76 to 14.25 um. The ladder's layout takes the same lengths and still passes DRC and LVS. At ss_cold_high the span above code 8 rose from 10.05 to 10.22 % and the largest step from 18.01 to 18.25 mV. The figures at the other corners are in doc/crossings.md and in the CI sign-off.
 
+Once VCTAT came from the emitter, the output at code 8 stopped moving with process, and the fast corners lost the span that a low code-8 output had lent them. With 17.8 mV steps above code 8 the trim bench gave 10.05 % above code 8 at tt, 10.01 % at ff_hot, 9.82 % at ss_hot_low and 9.98 % at tt_rc_wcs. Those steps are now graded for 18.4 mV, which lengthens the seven tap pieces above tap 8 by 0.13 to 0.16 um and shortens R1's end piece from 14.25 to 13.24 um. The ladder's layout takes the same lengths and passes DRC and LVS. Tap 8 and the taps below it are unchanged, so the core row and the output at code 8 are too. The trim bench now gives the figures below (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and `signoff sim benches/crossings.toml trim --corner ss_hot_low` for the crossings).
+
+| Corner | Steps | Span below / above code 8 |
+|---|---|---|
+| tt | 17.21 to 17.99 mV | 11.73 / 10.39 % |
+| ss_cold | 17.12 to 18.18 mV | 11.79 / 10.42 % |
+| ff_hot | 17.32 to 18.18 mV | 11.81 / 10.35 % |
+| ss_hot_low | 16.82 to 17.70 mV | 11.62 / 10.15 % |
+| tt_rc_wcs | 17.01 to 17.80 mV | 11.63 / 10.32 % |
+
 ## Trim code changes while the part runs
 
 The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stopped 4 ns into its edge at ss_cold ("timestep too small", trouble at node vdd). The same step was first run on the landed circuit from the iq bench's ss_cold run folder, at 2.5 mA, with the pins driven through their 1 kohm: with 10 ns and 1 ns edges under Gear, with 1 ns edges under the trapezoidal rule, at 200 ns largest steps, and with a 0.1 ns edge through 1 ohm. All five ran through, and the output moved from 1.1369 to 1.1548 V within 0.15 us, so the stop itself was not reproduced. The trim bench was then changed to drive the codes from 0 to 15 in one transient while the part runs, and its first run at the crossing of ss, -40 C and 3.6 V (`signoff sim benches/crossings.toml trim --corner ss_cold_high`) gave steps of 0.02 and 60.94 mV. Codes 1 to 3 and 9 to 11 gave the same output. Reading the tap lines showed that no tap was on at codes 1 to 3. The decoder's output had risen only to 0.86 V, and the level shifter's latch had not set.
@@ -91,12 +101,12 @@ ngspice's per-instance totals are wrong for the kit's compiled devices (MPM2 rea
 
 The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench holds tap 8 on, which is the untrimmed output, with 5 mA and 200 pF on the output. With VCTAT taken from an NMOS threshold it gave 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and met the row at tt. Zero slope over temperature put the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moved by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner.
 
-Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. The first, a 2u by 8u emitter fed from a tap of the feed string, gave 1.1965 V at tt, 1.1864 V at ss_cold and 1.2015 V at ff_hot on the extracted core, but it widened the trim steps to 19.5 mV. The second, a 1u by 2u emitter with the divider straight across it, meets the row at every corner and leaves the trim steps alone.
+Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. The first, a 2u by 8u emitter fed from a tap of the feed string, gave 1.1965 V at tt, 1.1864 V at ss_cold and 1.2015 V at ff_hot on the extracted core, but it widened the trim steps to 19.5 mV. The second, a 1u by 2u emitter with the divider straight across it, meets the row at every corner and keeps the line sensitivity that the ladder was graded for. The taps above code 8 were then re-graded (see Trim span above the default code), which leaves tap 8 as it was.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
 | tt | 1.1954 V | 1.1954 V |
 | ss_cold | 1.1870 V | 1.1869 V |
-| ff_hot | 1.1994 V | 1.1994 V |
+| ff_hot | 1.1994 V | 1.1993 V |
 
-The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the ends of the feed string and the divider come down to the emitter on Metal2. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 2p and p = 6u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1954 to 1.1993 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`).
+The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the ends of the feed string and the divider come down to the emitter on Metal2. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 2p and p = 6u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1954 to 1.1993 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`). The TC bench gives 2.8 ppm/C at tt after trim (`signoff sim signoff/cuneo_rail.toml tc --corner tt`), because the emitter's curvature sits closer to the PTAT term's than the threshold's did.
