@@ -71,7 +71,7 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 
 The taps were graded for equal 17.5 mV steps at tt, which puts the span above code 8 at 7 steps, 122.5 mV or 10.2 % of 1.2 V. At the crossing of ss, 105 C and 1.6 V the trim bench gave 9.96 % (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), just below the 10 % row. The seven steps above code 8 are now graded for 17.8 mV (xschem/trim_ladder_gen.py, --up-step), which lengthens the seven tap pieces above tap 8 by 0.06 to 0.08 um and shortens R1's end piece from 14.76 to 14.25 um. The ladder's layout takes the same lengths and still passes DRC and LVS. At ss_cold_high the span above code 8 rose from 10.05 to 10.22 % and the largest step from 18.01 to 18.25 mV. The figures at the other corners are in doc/crossings.md and in the CI sign-off.
 
-Once VCTAT came from the emitter, the output at code 8 stopped moving with process, and the fast corners lost the span that a low code-8 output had lent them. With 17.8 mV steps above code 8 the trim bench gave 10.05 % above code 8 at tt, 10.01 % at ff_hot, 9.82 % at ss_hot_low and 9.98 % at tt_rc_wcs. Those steps are now graded for 18.4 mV, which lengthens the seven tap pieces above tap 8 by 0.13 to 0.16 um and shortens R1's end piece from 14.25 to 13.24 um. The ladder's layout takes the same lengths and passes DRC and LVS. Tap 8 and the taps below it are unchanged, so the core row and the output at code 8 are too. The trim bench now gives the figures below (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and `signoff sim benches/crossings.toml trim --corner ss_hot_low` for the crossings).
+Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved with process, and the spans above code 8 at the corners came close to the nominal one. With 17.8 mV steps above code 8 the trim bench gave 10.05 % above code 8 at tt, 10.01 % at ff_hot, 9.82 % at ss_hot_low and 9.98 % at tt_rc_wcs. Those steps are now graded for 18.4 mV, which lengthens the seven tap pieces above tap 8 by 0.13 to 0.16 um and shortens R1's end piece from 14.25 to 13.24 um. The ladder's layout takes the same lengths and passes DRC and LVS. Tap 8 and the taps below it are unchanged, so the core row and the output at code 8 are too. The trim bench now gives the figures below (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and `signoff sim benches/crossings.toml trim --corner ss_hot_low` for the crossings).
 
 | Corner | Steps | Span below / above code 8 |
 |---|---|---|
@@ -109,4 +109,4 @@ Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT gene
 | ss_cold | 1.1870 V | 1.1869 V |
 | ff_hot | 1.1994 V | 1.1993 V |
 
-The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the ends of the feed string and the divider come down to the emitter on Metal2. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 2p and p = 6u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1954 to 1.1993 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`). The TC bench gives 2.8 ppm/C at tt after trim (`signoff sim signoff/cuneo_rail.toml tc --corner tt`), because the emitter's curvature sits closer to the PTAT term's than the threshold's did.
+The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the ends of the feed string and the divider come down to the emitter on Metal2. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 2p and p = 6u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1954 to 1.1993 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`). The TC bench gives 2.8 ppm/C at tt after trim (`signoff sim signoff/cuneo_rail.toml tc --corner tt`).
