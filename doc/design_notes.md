@@ -26,7 +26,7 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 | ss_cold | 374.5 mV | -0.729 mV/K | 313.8 to 422.7 mV | 43 mV/V | 2.73 uA |
 | ff_hot | 374.5 mV | -0.732 mV/K | 313.1 to 422.7 mV | 51 mV/V | 3.34 uA |
 
-- The first bipolar try used a 2u by 8u emitter and hung the divider from the tap between the seventh and eighth of 8 feed units, so that VCTAT was about 0.43 of VBE plus 0.08 of VOUT. The larger emitter works at a lower VBE, which falls faster with temperature, and the share of VOUT brought the slope back to -0.72 mV/K. It met the core row (see The drawn core), but it doubled the generator's line sensitivity to 92 mV/V, against the 0.049 V/V that xschem/trim_ladder_gen.py grades the taps for. That cut the loop's DC feedback factor, R1/(R1 + R2) less the line sensitivity, from 0.46 to 0.42 and widened every trim step by about 10 %, to 19.14 to 19.50 mV at tt and 18.97 to 19.45 mV at ss_cold (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and likewise). Re-grading the taps for 0.0915 V/V (`python3 xschem/trim_ladder_gen.py --line 0.0915 --vctat 0.3755`) would have lengthened R1's end piece from 14.25 to 17.33 um and R2's from 11.08 to 14.78 um, which brings their heads up among the ladder's channel tracks, so it was not drawn. The small emitter needs no share of VOUT and was found by a scan of emitter sizes, feed lengths and divider ratios against the old generator's curve at tt.
+- The first bipolar try used a 2u by 8u emitter and hung the divider from the tap between the seventh and eighth of 8 feed units, so that VCTAT was about 0.43 of VBE plus 0.08 of VOUT. The larger emitter works at a lower VBE, which falls faster with temperature, and the share of VOUT brought the slope back to -0.72 mV/K. It met the core row (see The drawn core), but it doubled the generator's line sensitivity to 91 to 93 mV/V, against the 0.049 V/V that xschem/trim_ladder_gen.py grades the taps for. That cut the loop's DC feedback factor, R1/(R1 + R2) less the line sensitivity, from 0.46 to 0.42 and widened every trim step by about 10 %, to 19.14 to 19.50 mV at tt and 18.97 to 19.45 mV at ss_cold (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and likewise). Re-grading the taps for 0.0915 V/V (`python3 xschem/trim_ladder_gen.py --line 0.0915 --vctat 0.3755`) would have lengthened R1's end piece from 14.25 to 17.33 um and R2's from 11.08 to 14.78 um, which brings their heads up among the ladder's channel tracks, so it was not drawn. The small emitter needs no share of VOUT and was found by a scan of emitter sizes, feed lengths and divider ratios against the old generator's curve at tt.
 - A resistor-fed emitter has no zero-current state. The startup_blocks bench at ss_cold (1.6 V, -40 C, the output stand-in ramped from 0 V) settles VCTAT to 1 % within 0.16 us of the ramp's end, at 422.3 mV (`signoff sim signoff/cuneo_rail.toml startup_blocks --corner ss_cold`).
 - The kit's mismatch library gives pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry none from the emitter. A 2 um² emitter will match worse in silicon than the old 800 um² diode.
 
@@ -81,6 +81,8 @@ Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved
 | ss_hot_low | 16.82 to 17.70 mV | 11.62 / 10.15 % |
 | tt_rc_wcs | 17.01 to 17.80 mV | 11.63 / 10.32 % |
 
+The steps now shrink from code 0 towards code 8, by 0.8 mV at tt and by 2.1 mV at the crossing of ff, -40 C and 3.6 V, where the step from code 0 to code 1 is 19.85 mV against the 20 mV limit (doc/crossings.md). At -40 C the emitter sits near 0.85 V, so the code-0 output of 1.05 V leaves only about 0.2 V across the feed string, and the generator's line sensitivity rises at the lowest codes. Grading the steps below code 8 for a little less than 17.5 mV would restore the margin, and it is not done yet.
+
 ## Trim code changes while the part runs
 
 The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stopped 4 ns into its edge at ss_cold ("timestep too small", trouble at node vdd). The same step was first run on the landed circuit from the iq bench's ss_cold run folder, at 2.5 mA, with the pins driven through their 1 kohm: with 10 ns and 1 ns edges under Gear, with 1 ns edges under the trapezoidal rule, at 200 ns largest steps, and with a 0.1 ns edge through 1 ohm. All five ran through, and the output moved from 1.1369 to 1.1548 V within 0.15 us, so the stop itself was not reproduced. The trim bench was then changed to drive the codes from 0 to 15 in one transient while the part runs, and its first run at the crossing of ss, -40 C and 3.6 V (`signoff sim benches/crossings.toml trim --corner ss_cold_high`) gave steps of 0.02 and 60.94 mV. Codes 1 to 3 and 9 to 11 gave the same output. Reading the tap lines showed that no tap was on at codes 1 to 3. The decoder's output had risen only to 0.86 V, and the level shifter's latch had not set.
@@ -101,7 +103,7 @@ ngspice's per-instance totals are wrong for the kit's compiled devices (MPM2 rea
 
 The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench holds tap 8 on, which is the untrimmed output, with 5 mA and 200 pF on the output. With VCTAT taken from an NMOS threshold it gave 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and met the row at tt. Zero slope over temperature put the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moved by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner.
 
-Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. The first, a 2u by 8u emitter fed from a tap of the feed string, gave 1.1965 V at tt, 1.1864 V at ss_cold and 1.2015 V at ff_hot on the extracted core, but it widened the trim steps to 19.5 mV. The second, a 1u by 2u emitter with the divider straight across it, meets the row at every corner and keeps the line sensitivity that the ladder was graded for. The taps above code 8 were then re-graded (see Trim span above the default code), which leaves tap 8 as it was.
+Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. The first, a 2u by 8u emitter whose divider hangs from a tap of the feed string, gave 1.1965 V at tt, 1.1864 V at ss_cold and 1.2015 V at ff_hot on the extracted core, but it widened the trim steps to 19.5 mV. The second, a 1u by 2u emitter with the divider straight across it, meets the row at every corner and keeps the line sensitivity that the ladder was graded for. The taps above code 8 were then re-graded (see Trim span above the default code), which leaves tap 8 as it was.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
