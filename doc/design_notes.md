@@ -81,7 +81,7 @@ Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved
 | ss_hot_low | 16.82 to 17.70 mV | 11.62 / 10.15 % |
 | tt_rc_wcs | 17.01 to 17.80 mV | 11.63 / 10.32 % |
 
-The steps now shrink from code 0 towards code 8, by 0.8 mV at tt and by 2.1 mV at the crossing of ff, -40 C and 3.6 V, where the step from code 0 to code 1 is 19.85 mV against the 20 mV limit (doc/crossings.md). At -40 C the emitter sits near 0.85 V, so the code-0 output of 1.05 V leaves only about 0.2 V across the feed string, and the generator's line sensitivity rises at the lowest codes. Grading the steps below code 8 for a little less than 17.5 mV would restore the margin, and it is not done yet.
+The steps now shrink from code 0 towards code 8, by 0.8 mV at tt and by 2.1 mV at the crossing of ff, -40 C and 3.6 V, where the step from code 0 to code 1 is 19.85 mV against the 20 mV limit (doc/crossings.md). At -40 C the emitter sits near 0.85 V, so the code-0 output of 1.05 V leaves only about 0.2 V across the feed string. The generator's line sensitivity there rises from 0.052 V/V with a 1.2 V feed to 0.13 V/V with 1.05 V, against 0.041 and 0.068 V/V at tt (`signoff sim benches/design/ctat.toml ctat_line --corner ff_cold_high --schematic`, and likewise for tt). Grading the steps below code 8 for a little less than 17.5 mV would restore the margin, and it is not done yet.
 
 ## Trim code changes while the part runs
 
