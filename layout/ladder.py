@@ -129,7 +129,7 @@ def draw_pass_device(layout):
 
 def draw_trim_ladder(layout):
     cell = layout.create_cell("trim_ladder")
-    graded = [5.24, 5.14, 5.05, 4.95, 4.86, 4.77, 4.68, 4.59, 4.74, 4.65, 4.55, 4.46, 4.36, 4.27, 4.18]
+    graded = [5.13, 5.04, 4.95, 4.86, 4.77, 4.68, 4.59, 4.5, 4.74, 4.65, 4.55, 4.46, 4.36, 4.27, 4.18]
     unit_pitch, slot_pitch = 2.0, 3.6
     unit_x0, tap_piece_x0 = 6.6, 14.4
     y_switch, y_long, y_graded, y_unit = 4.6, 3.8, 10.6, 24.0
@@ -165,7 +165,7 @@ def draw_trim_ladder(layout):
     # place the graded row: dummy, R2 end piece, R1 end piece, then dummy, tap pieces, dummy
     # The three long pieces stand lower, beside the switches, and sit under the first unit
     # columns so that their links to the unit row run straight up.
-    lengths = [13.24, 13.24, 11.08] + graded + [4.18]
+    lengths = [13.24, 13.24, 11.84] + graded + [4.18]
     for slot, length in enumerate(lengths):
         resistor(slot_x(slot), slot_bottom(slot), length)
     dummy_x = slot_x(3) - slot_pitch

@@ -50,16 +50,16 @@ Bench trim as it stood at commit 5cb78fd, which is the trim_stepped bench now: t
 | tt_rc_wcs | 1.04925 V | 1.18881 V | 1.31060 V | 17.25 to 17.62 mV | 11.74 / 10.25 % | met |
 | tt_rc_bcs | 1.06260 V | 1.20617 V | 1.33167 V | 17.79 to 18.12 mV | 11.90 / 10.41 % | met |
 
-Bench trim, which powers up at each code (benches/trim.py), was run again at the six crossings on commit d1503ad, after VCTAT moved to a bipolar emitter and the steps above code 8 were graded for 18.4 mV (`signoff sim benches/crossings.toml trim --corner NAME`). The output at code 8 now lies within 1.190 to 1.201 V at every crossing. The largest step is the one from code 0 to code 1 at five crossings, and at ff_cold_high it comes within 0.15 mV of the 20 mV limit.
+Bench trim, which powers up at each code (benches/trim.py), was run again at the six crossings after VCTAT moved to a bipolar emitter and the ladder was re-graded for 17.2 mV steps at and below code 8 and 18.4 mV above it (`signoff sim benches/crossings.toml trim --corner NAME`). The output at code 8 now lies within 1.190 to 1.201 V at every crossing. The largest step is the one from code 0 to code 1 at ff_cold_high, 19.41 mV, where it was 19.85 mV with 17.5 mV steps below code 8.
 
 | Corner | Code 0 | Code 8 | Code 15 | Steps | Span below / above code 8 | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 1.05396 V | 1.19453 V | 1.31903 V | 17.16 to 18.18 mV | 11.77 / 10.42 % | met |
-| ff_hot_low | 1.05528 V | 1.19659 V | 1.31959 V | 17.06 to 18.13 mV | 11.81 / 10.28 % | met |
-| ff_cold_high | 1.05198 V | 1.20023 V | 1.32820 V | 17.76 to 19.85 mV | 12.35 / 10.66 % | met |
-| ss_hot_low | 1.05164 V | 1.18986 V | 1.31064 V | 16.82 to 17.70 mV | 11.62 / 10.15 % | met |
-| tt_rc_wcs | 1.05319 V | 1.19181 V | 1.31483 V | 17.01 to 17.80 mV | 11.63 / 10.32 % | met |
-| tt_rc_bcs | 1.05786 V | 1.20095 V | 1.32707 V | 17.48 to 18.40 mV | 11.91 / 10.50 % | met |
+| ss_cold_high | 1.05647 V | 1.19453 V | 1.31903 V | 16.85 to 17.96 mV | 11.56 / 10.42 % | met |
+| ff_hot_low | 1.05777 V | 1.19659 V | 1.31959 V | 16.92 to 18.00 mV | 11.60 / 10.28 % | met |
+| ff_cold_high | 1.05471 V | 1.20023 V | 1.32820 V | 17.43 to 19.41 mV | 12.12 / 10.66 % | met |
+| ss_hot_low | 1.05409 V | 1.18986 V | 1.31064 V | 16.58 to 17.63 mV | 11.41 / 10.15 % | met |
+| tt_rc_wcs | 1.05563 V | 1.19181 V | 1.31483 V | 16.69 to 17.80 mV | 11.43 / 10.32 % | met |
+| tt_rc_bcs | 1.06037 V | 1.20095 V | 1.32707 V | 17.16 to 18.26 mV | 11.71 / 10.50 % | met |
 
 ## Level shifters without DVDD
 

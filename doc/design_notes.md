@@ -67,21 +67,23 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 - The startup bench solved its 5 mA operating point from the 0 mA seed, which failed at ss_cold. Each load case now has its own power-up seed (`--each case=0,1`).
 - On the extracted core the start-up bench took 5.5 minutes for one of its four load cases at tt, and the line-step bench 11 minutes for four, which would have pushed CI past 30 minutes. Their largest time steps went from 20 ns to 100 ns (start-up, line step) and from 10 ns to 50 ns (load step), and the start-up record from 420 to 290 us, with the dip after 130 us instead of 200 us, so that each ramp still has more than 100 us to settle in. Each line-step edge now has a window of at least 105 us, because a window shorter than the 100 us row would pass an output that never settles. At tt the load step gave 30.28 mV and 2.99 us against 30.74 mV and 2.96 us at the finer step, and the start-up bench ran its four cases in 290 s (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`, and likewise startup).
 
-## Trim span above the default code
+## Trim steps and spans
 
-The taps were graded for equal 17.5 mV steps at tt, which puts the span above code 8 at 7 steps, 122.5 mV or 10.2 % of 1.2 V. At the crossing of ss, 105 C and 1.6 V the trim bench gave 9.96 % (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), just below the 10 % row. The seven steps above code 8 are now graded for 17.8 mV (xschem/trim_ladder_gen.py, --up-step), which lengthens the seven tap pieces above tap 8 by 0.06 to 0.08 um and shortens R1's end piece from 14.76 to 14.25 um. The ladder's layout takes the same lengths and still passes DRC and LVS. At ss_cold_high the span above code 8 rose from 10.05 to 10.22 % and the largest step from 18.01 to 18.25 mV. The figures at the other corners are in doc/crossings.md and in the CI sign-off.
+The taps were graded for equal 17.5 mV steps at tt, which puts the span above code 8 at 7 steps, 122.5 mV or 10.2 % of 1.2 V. At the crossing of ss, 105 C and 1.6 V the trim bench gave 9.96 % (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), just below the 10 % row. The seven steps above code 8 were then graded for 17.8 mV (xschem/trim_ladder_gen.py, --up-step), which lengthens the seven tap pieces above tap 8 by 0.06 to 0.08 um and shortens R1's end piece from 14.76 to 14.25 um. The ladder's layout takes the same lengths and still passes DRC and LVS. At ss_cold_high the span above code 8 rose from 10.05 to 10.22 % and the largest step from 18.01 to 18.25 mV. The figures at the other corners are in doc/crossings.md and in the CI sign-off.
 
-Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved with process, and the spans above code 8 at the corners came close to the nominal one. With 17.8 mV steps above code 8 the trim bench gave 10.05 % above code 8 at tt, 10.01 % at ff_hot, 9.82 % at ss_hot_low and 9.98 % at tt_rc_wcs. Those steps are now graded for 18.4 mV, which lengthens the seven tap pieces above tap 8 by 0.13 to 0.16 um and shortens R1's end piece from 14.25 to 13.24 um. The ladder's layout takes the same lengths and passes DRC and LVS. Tap 8 and the taps below it are unchanged, so the core row and the output at code 8 are too. The trim bench now gives the figures below (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and `signoff sim benches/crossings.toml trim --corner ss_hot_low` for the crossings).
+Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved with process, and the spans above code 8 at the corners came close to the nominal one. With 17.8 mV steps above code 8 the trim bench gave 10.05 % above code 8 at tt, 10.01 % at ff_hot, 9.82 % at ss_hot_low and 9.98 % at tt_rc_wcs. Those steps are now graded for 18.4 mV, which lengthens the seven tap pieces above tap 8 by 0.13 to 0.16 um and shortens R1's end piece from 14.25 to 13.24 um. The ladder's layout takes the same lengths and passes DRC and LVS. Tap 8 and the taps below it are unchanged, so the core row and the output at code 8 are too. The real steps then shrank from code 0 towards code 8, by 0.8 mV at tt and by 2.1 mV at the crossing of ff, -40 C and 3.6 V, where the step from code 0 to code 1 was 19.85 mV against the 20 mV limit (`signoff sim benches/crossings.toml trim --corner ff_cold_high`). At -40 C the emitter sits near 0.85 V, so the code-0 output of 1.05 V leaves only about 0.2 V across the feed string. The generator's line sensitivity there rises from 0.052 V/V with a 1.2 V feed to 0.13 V/V with 1.05 V, against 0.041 and 0.068 V/V at tt (`signoff sim benches/design/ctat.toml ctat_line --corner ff_cold_high --schematic`, and likewise for tt). The steps at and below code 8 are therefore graded for 17.2 mV, which shortens the eight tap pieces below tap 8 by 0.09 to 0.11 um and lengthens R2's end piece from 11.08 to 11.84 um. The ladder's layout takes these lengths too and passes DRC and LVS. The trim bench now gives the figures below (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and `signoff sim benches/crossings.toml trim --corner ss_hot_low` for the crossings). The largest step is 19.41 mV, from code 0 to code 1 at ff_cold_high, and the smallest span is 10.15 % above code 8 at ss_hot_low.
 
 | Corner | Steps | Span below / above code 8 |
 |---|---|---|
-| tt | 17.21 to 17.99 mV | 11.73 / 10.39 % |
-| ss_cold | 17.12 to 18.18 mV | 11.79 / 10.42 % |
-| ff_hot | 17.32 to 18.18 mV | 11.81 / 10.35 % |
-| ss_hot_low | 16.82 to 17.70 mV | 11.62 / 10.15 % |
-| tt_rc_wcs | 17.01 to 17.80 mV | 11.63 / 10.32 % |
-
-The steps now shrink from code 0 towards code 8, by 0.8 mV at tt and by 2.1 mV at the crossing of ff, -40 C and 3.6 V, where the step from code 0 to code 1 is 19.85 mV against the 20 mV limit (doc/crossings.md). At -40 C the emitter sits near 0.85 V, so the code-0 output of 1.05 V leaves only about 0.2 V across the feed string. The generator's line sensitivity there rises from 0.052 V/V with a 1.2 V feed to 0.13 V/V with 1.05 V, against 0.041 and 0.068 V/V at tt (`signoff sim benches/design/ctat.toml ctat_line --corner ff_cold_high --schematic`, and likewise for tt). Grading the steps below code 8 for a little less than 17.5 mV would restore the margin, and it is not done yet.
+| tt | 16.90 to 17.99 mV | 11.53 / 10.39 % |
+| ss_cold | 16.80 to 17.90 mV | 11.58 / 10.42 % |
+| ff_hot | 17.00 to 18.07 mV | 11.60 / 10.35 % |
+| ss_cold_high | 16.85 to 17.96 mV | 11.56 / 10.42 % |
+| ff_hot_low | 16.92 to 18.00 mV | 11.60 / 10.28 % |
+| ff_cold_high | 17.43 to 19.41 mV | 12.12 / 10.66 % |
+| ss_hot_low | 16.58 to 17.63 mV | 11.41 / 10.15 % |
+| tt_rc_wcs | 16.69 to 17.80 mV | 11.43 / 10.32 % |
+| tt_rc_bcs | 17.16 to 18.26 mV | 11.71 / 10.50 % |
 
 ## Trim code changes while the part runs
 
@@ -103,7 +105,7 @@ ngspice's per-instance totals are wrong for the kit's compiled devices (MPM2 rea
 
 The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench holds tap 8 on, which is the untrimmed output, with 5 mA and 200 pF on the output. With VCTAT taken from an NMOS threshold it gave 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and met the row at tt. Zero slope over temperature put the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moved by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner.
 
-Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. The first, a 2u by 8u emitter whose divider hangs from a tap of the feed string, gave 1.1965 V at tt, 1.1864 V at ss_cold and 1.2015 V at ff_hot on the extracted core, but it widened the trim steps to 19.5 mV. The second, a 1u by 2u emitter with the divider straight across it, meets the row at every corner and keeps the line sensitivity that the ladder was graded for. The taps above code 8 were then re-graded (see Trim span above the default code), which leaves tap 8 as it was.
+Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. The first, a 2u by 8u emitter whose divider hangs from a tap of the feed string, gave 1.1965 V at tt, 1.1864 V at ss_cold and 1.2015 V at ff_hot on the extracted core, but it widened the trim steps to 19.5 mV. The second, a 1u by 2u emitter with the divider straight across it, meets the row at every corner and keeps the line sensitivity that the ladder was graded for. The taps on both sides of tap 8 were then re-graded (see Trim steps and spans), which leaves tap 8 as it was.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
