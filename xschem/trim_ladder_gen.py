@@ -124,7 +124,7 @@ def main():
     parser.add_argument("--vctat", type=float, default=0.3751, help="VCTAT at tt 27 C and 1.2 V, V")
     parser.add_argument("--iptat", type=float, default=5.062e-6, help="IPTAT at tt 27 C, A")
     parser.add_argument("--line", type=float, default=0.049, help="dVCTAT/dVout, V/V")
-    # The real steps grow towards code 0, where VCTAT's feed has the least headroom; with
+    # The real steps grow towards code 0, where VCTAT's feed has the least headroom. With
     # 17.5 mV the step from code 0 was 19.85 mV at ff, -40 C and 3.6 V.
     parser.add_argument("--step", type=float, default=17.2e-3, help="output step per code at and below the default, V")
     # Seven steps above the default code must span 10 %. At ss, 105 C and 1.6 V the
