@@ -113,4 +113,4 @@ Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT gene
 | ss_cold | 1.1870 V | 1.1869 V |
 | ff_hot | 1.1994 V | 1.1993 V |
 
-The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the ends of the feed string and the divider come down to the emitter on Metal2. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 2p and p = 6u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1954 to 1.1993 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`). The TC bench gives 2.8 ppm/C at tt after trim (`signoff sim signoff/cuneo_rail.toml tc --corner tt`).
+The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the ends of the feed string and the divider come down to the emitter on Metal2. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 2p and p = 6u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1954 to 1.1993 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`). The TC bench gives 2.8 ppm/C at tt after trim (`signoff sim signoff/cuneo_rail.toml tc --corner tt`). At no load the loop bench gives 50.0 to 66.6 degrees of phase margin at tt over codes 0, 8 and 15 and both external capacitances, against 50.2 degrees at worst before (`signoff sim signoff/cuneo_rail.toml loop --corner tt --at iload=0`).
