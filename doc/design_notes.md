@@ -18,6 +18,17 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 ## CTAT generator
 
 - The slope is limited to about -0.73 mV/K. The corner window of 0.28 to 0.45 V for VCTAT leaves room for no more, because the process shift of the threshold takes about 70 mV of the 170 mV window.
+- VCTAT was first a fixed fraction of an hv NMOS diode's VGS (MD 200u/4u, fed by 9 rppd units of 80u from vout, with an rhigh divider of 3 top and 7 bottom units of 60u), so the untrimmed output followed the threshold across process (see The drawn core). VCTAT is now half of a pnpMPA emitter's VBE. The emitter (1u by 2u, base and collector at vss) is fed by the same 9 rppd units, and the rhigh divider has 5 top and 5 bottom units. The feed carries 2.4 uA at 27 C, of which the emitter takes about 1.5 uA, and the small emitter then works at 0.750 V, where VBE falls by only 1.46 mV/K, so half of it has the old generator's slope and R2/R1 at code 8 (91.69 and 95.31 kΩ) still gives a flat output. The saturation current of pnpMPA moves to 0.87 and 1.13 times nominal at the kit's HBT corners, which signoff's ss_cold and ff_hot take through their hbt setting, and the feed's resistor corner moves the emitter current by about 10 %. VCTAT at 27 C therefore moves by only 0.4 mV across the three corners. The generator alone gives the figures below over -40 to 105 C, fed at 1.2 V and at 1.12 V (`signoff sim benches/design/ctat.toml ctat_sweep --corner tt --schematic`, and likewise for ss_cold and ff_hot).
+
+| Corner | VCTAT at 27 C | Slope | VCTAT over temperature and feed | Line sensitivity | Largest feed current |
+|---|---|---|---|---|---|
+| tt | 374.9 mV | -0.731 mV/K | 313.9 to 423.1 mV | 46 mV/V | 3.00 uA |
+| ss_cold | 374.5 mV | -0.729 mV/K | 313.8 to 422.7 mV | 43 mV/V | 2.73 uA |
+| ff_hot | 374.5 mV | -0.732 mV/K | 313.1 to 422.7 mV | 51 mV/V | 3.34 uA |
+
+- The first bipolar try used a 2u by 8u emitter and hung the divider from the tap between the seventh and eighth of 8 feed units, so that VCTAT was about 0.43 of VBE plus 0.08 of VOUT. The larger emitter works at a lower VBE, which falls faster with temperature, and the share of VOUT brought the slope back to -0.72 mV/K. It met the core row (see The drawn core), but it doubled the generator's line sensitivity to 91 to 93 mV/V, against the 0.049 V/V that xschem/trim_ladder_gen.py grades the taps for. That cut the loop's DC feedback factor, R1/(R1 + R2) less the line sensitivity, from 0.46 to 0.42 and widened every trim step by about 10 %, to 19.14 to 19.50 mV at tt and 18.97 to 19.45 mV at ss_cold (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and likewise). Re-grading the taps for 0.0915 V/V (`python3 xschem/trim_ladder_gen.py --line 0.0915 --vctat 0.3755`) would have lengthened R1's end piece from 14.25 to 17.33 um and R2's from 11.08 to 14.78 um, which brings their heads up among the ladder's channel tracks, so it was not drawn. The small emitter needs no share of VOUT and was found by a scan of emitter sizes, feed lengths and divider ratios against the old generator's curve at tt.
+- A resistor-fed emitter has no zero-current state. The startup_blocks bench at ss_cold (1.6 V, -40 C, the output stand-in ramped from 0 V) settles VCTAT to 1 % within 0.16 us of the ramp's end, at 422.3 mV (`signoff sim signoff/cuneo_rail.toml startup_blocks --corner ss_cold`).
+- The kit's mismatch library gives pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry none from the emitter. A 2 um² emitter will match worse in silicon than the old 800 um² diode.
 
 ## Error amplifier and pass device
 
@@ -57,9 +68,23 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 - On the extracted core the start-up bench took 5.5 minutes for one of its four load cases at tt, and the line-step bench 11 minutes for four, which would have pushed CI past 30 minutes. Their largest time steps went from 20 ns to 100 ns (start-up, line step) and from 10 ns to 50 ns (load step), and the start-up record from 420 to 290 us, with the dip after 130 us instead of 200 us, so that each ramp still has more than 100 us to settle in. Each line-step edge now has a window of at least 105 us, because a window shorter than the 100 us row would pass an output that never settles. At tt the load step gave 30.28 mV and 2.99 us against 30.74 mV and 2.96 us at the finer step, and the start-up bench ran its four cases in 290 s (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`, and likewise startup).
 - The last CI run before the drawn core's redesign took about 43 minutes on 8 cores, above the 30 minute target. The accuracy bench runs 20 mismatch samples at each of the three corners, and one sample took 168 s at ss_cold, so those 60 runs were most of the sign-off. Each held transient now powers up in 70 us instead of 100 us, gives each supply step 30 us instead of 40 us, and takes time steps of up to 1 us instead of 200 ns, because the output only settles between edges. A dwell of 12 us after a load step was tried too, but at ss_cold the release from 5 to 0 mA still moved 0.13 mV in its last 5 us and failed the bench, so the load dwell stays at 20 us. At ss_cold the accuracy bench's nominal sample then took 95 s and printed the same 30 outputs to 10 uV, and the regulation, TC and trim benches printed the same figures as before (`signoff sim signoff/cuneo_rail.toml trimmed --corner ss_cold --samples 0`, and likewise regulation, tc and trim, before and after).
 
-## Trim span above the default code
+## Trim steps and spans
 
-The taps were graded for equal 17.5 mV steps at tt, which puts the span above code 8 at 7 steps, 122.5 mV or 10.2 % of 1.2 V. At the crossing of ss, 105 C and 1.6 V the trim bench gave 9.96 % (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), just below the 10 % row. The seven steps above code 8 are now graded for 17.8 mV (xschem/trim_ladder_gen.py, --up-step), which lengthens the seven tap pieces above tap 8 by 0.06 to 0.08 um and shortens R1's end piece from 14.76 to 14.25 um. The ladder's layout takes the same lengths and still passes DRC and LVS. At ss_cold_high the span above code 8 rose from 10.05 to 10.22 % and the largest step from 18.01 to 18.25 mV. The figures at the other corners are in doc/crossings.md and in the CI sign-off.
+The taps were graded for equal 17.5 mV steps at tt, which puts the span above code 8 at 7 steps, 122.5 mV or 10.2 % of 1.2 V. At the crossing of ss, 105 C and 1.6 V the trim bench gave 9.96 % (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), just below the 10 % row. The seven steps above code 8 were then graded for 17.8 mV (xschem/trim_ladder_gen.py, --up-step), which lengthens the seven tap pieces above tap 8 by 0.06 to 0.08 um and shortens R1's end piece from 14.76 to 14.25 um. The ladder's layout takes the same lengths and still passes DRC and LVS. At ss_cold_high the span above code 8 rose from 10.05 to 10.22 % and the largest step from 18.01 to 18.25 mV. The figures at the other corners are in doc/crossings.md and in the CI sign-off.
+
+Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved with process, and the spans above code 8 at the corners came close to the nominal one. With 17.8 mV steps above code 8 the trim bench gave 10.05 % above code 8 at tt, 10.01 % at ff_hot, 9.82 % at ss_hot_low and 9.98 % at tt_rc_wcs. Those steps are now graded for 18.4 mV, which lengthens the seven tap pieces above tap 8 by 0.13 to 0.16 um and shortens R1's end piece from 14.25 to 13.24 um. The ladder's layout takes the same lengths and passes DRC and LVS. Tap 8 and the taps below it are unchanged, so the core row and the output at code 8 are too. The real steps then shrank from code 0 towards code 8, by 0.8 mV at tt and by 2.1 mV at the crossing of ff, -40 C and 3.6 V, where the step from code 0 to code 1 was 19.85 mV against the 20 mV limit (`signoff sim benches/crossings.toml trim --corner ff_cold_high`). At -40 C the emitter sits near 0.85 V, so the code-0 output of 1.05 V leaves only about 0.2 V across the feed string. The generator's line sensitivity there rises from 0.052 V/V with a 1.2 V feed to 0.13 V/V with 1.05 V, against 0.041 and 0.068 V/V at tt (`signoff sim benches/design/ctat.toml ctat_line --corner ff_cold_high --schematic`, and likewise for tt). The steps at and below code 8 are therefore graded for 17.2 mV, which shortens the eight tap pieces below tap 8 by 0.09 to 0.11 um and lengthens R2's end piece from 11.08 to 11.84 um. The ladder's layout takes these lengths too and passes DRC and LVS. The trim bench now gives the figures below (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and `signoff sim benches/crossings.toml trim --corner ss_hot_low` for the crossings). The largest step is 19.41 mV, from code 0 to code 1 at ff_cold_high, and the smallest span is 10.15 % above code 8 at ss_hot_low.
+
+| Corner | Steps | Span below / above code 8 |
+|---|---|---|
+| tt | 16.90 to 17.99 mV | 11.53 / 10.39 % |
+| ss_cold | 16.80 to 17.90 mV | 11.58 / 10.42 % |
+| ff_hot | 17.00 to 18.07 mV | 11.60 / 10.35 % |
+| ss_cold_high | 16.85 to 17.96 mV | 11.56 / 10.42 % |
+| ff_hot_low | 16.92 to 18.00 mV | 11.60 / 10.28 % |
+| ff_cold_high | 17.43 to 19.41 mV | 12.12 / 10.66 % |
+| ss_hot_low | 16.58 to 17.63 mV | 11.41 / 10.15 % |
+| tt_rc_wcs | 16.69 to 17.80 mV | 11.43 / 10.32 % |
+| tt_rc_bcs | 17.16 to 18.26 mV | 11.71 / 10.50 % |
 
 ## Trim code changes while the part runs
 
@@ -125,4 +150,14 @@ ngspice's per-instance totals are wrong for the kit's compiled devices (MPM2 rea
 
 ## The drawn core
 
-The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench, with tap 8 held on and 5 mA and 200 pF on the output, gives 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and meets the row at tt. Tap 8 is the untrimmed output. With VCTAT a fixed fraction of an NMOS threshold, zero slope over temperature puts the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moves by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner. The trim takes this out (the whole IP's function rows, trimmed at the corner, are met), but the core alone at a fixed tap can't hold ±30 mV across process with this generator. A CTAT generator whose fraction tracks the process, or a PTAT term that rises as the threshold falls, would be needed. No attempt has been made yet, and the row stands in signoff/pending.
+The core is drawn by layout/rail_core.py from the kit's PCells, one part file for each pair of blocks (layout/references.py for the PTAT source and the CTAT generator, layout/ladder.py for the trim ladder and the pass device, layout/amplifier.py for the error amplifier). It measures 336 by 266 um, 0.089 mm² (rail_core.area_um2 = 89,258 from signoff's LVS), and passes the kit's DRC, LVS against build/lvs/rail_core.spice and extraction (`signoff run signoff/rail_core.toml`). Its own core bench holds tap 8 on, which is the untrimmed output, with 5 mA and 200 pF on the output. With VCTAT taken from an NMOS threshold it gave 1.1344 V at ff_hot and 1.2404 V at ss_cold on the extracted core, outside 1.17 to 1.23 V, and met the row at tt. Zero slope over temperature put the output at (1 + R2/R1)·f·(VTH0 + α·T0), so the output moved by about 1.5 times the threshold's process shift, some 50 to 70 mV between tt and the fast or slow corner.
+
+Two attempts on the row take VCTAT from a bipolar emitter instead (see CTAT generator), whose process spread is far smaller. The first, a 2u by 8u emitter whose divider hangs from a tap of the feed string, gave 1.1965 V at tt, 1.1864 V at ss_cold and 1.2015 V at ff_hot on the extracted core, but it widened the trim steps to 19.5 mV. The second, a 1u by 2u emitter with the divider straight across it, meets the row at every corner and keeps the line sensitivity that the ladder was graded for. The taps on both sides of tap 8 were then re-graded (see Trim steps and spans), which leaves tap 8 as it was.
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 1.1954 V | 1.1954 V |
+| ss_cold | 1.1870 V | 1.1869 V |
+| ff_hot | 1.1994 V | 1.1993 V |
+
+The schematic figures come from `signoff sim signoff/rail_core.toml core --corner tt --schematic` (and likewise), the extracted ones from `signoff run signoff/rail_core.toml`. The block keeps its outline (50 by 110.5 um) and its ports. The pnpMPA PCell sits between the two substrate ties in place of the NMOS diode, its base ring is strapped to its collector ring, and the ends of the feed string and the divider come down to the emitter on Metal2. The kit's DRC and LVS pass, and the extracted netlist holds the device as pnpMPA with a = 2p and p = 6u. On the whole IP with the extracted core, the regulation bench picks code 8 at tt with 1.1954 to 1.1993 V at 0 and 5 mA (`signoff sim signoff/cuneo_rail.toml regulation --corner tt`). The TC bench gives 2.8 ppm/C at tt after trim (`signoff sim signoff/cuneo_rail.toml tc --corner tt`). At no load the loop bench gives 50.0 to 66.6 degrees of phase margin at tt over codes 0, 8 and 15 and both external capacitances, against 50.2 degrees at worst before (`signoff sim signoff/cuneo_rail.toml loop --corner tt --at iload=0`).
