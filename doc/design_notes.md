@@ -4,7 +4,44 @@ Each note records a failure met during the first transistor cut, its cause and t
 
 ## Design point
 
-The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1.4 mV/K. `make alpha` (benches/design/alpha.sp, a 10u/2u hv NMOS at 0.1 V drain, tt) gives 0.588 V at 27 C and 0.701 mV/K, and the same deck at ss and -40 C gives 0.673 V. The CTAT fraction and R2/R1 were therefore set from the CTAT generator's own simulated curve, not from the plan's numbers. The generator gives 375 mV at tt and 27 C with a slope of -0.73 mV/K, and the PTAT source gives 5.06 uA. A box fit of (1 + R2/R1)·VCTAT + R2·IPTAT to 1.20 V over -40 to 105 C gives R2 = 94.1 kΩ and R1 = 101.3 kΩ at code 8, with 8.7 mV of curvature left. Held over supply and load after one trim, that point put the output's peak near 65 C, so -40 C at 1.6 V and 5 mA fell 17 mV below the trimmed value on the nominal tt sample. A more negative slope moves the peak to about 27 C: R2 = 91.69 kΩ and R1 = 95.31 kΩ at code 8 (the defaults of xschem/trim_ladder_gen.py) raise the lowest output of the nominal sample from 1.1800 to 1.1829 V and cut the spread over the whole range from 22.8 to 18.4 mV (`signoff sim signoff/cuneo_rail.toml trimmed --corner tt --samples 0`, before and after). This is the first recorded attempt on the accuracy row (vout_low). After it the CI sign-off gives 1.1691 V at tt and 1.1647 V at ss_cold at mean - 3 sigma of 20 samples, still below 1.170 V. The trim residue, uniform over a 17.5 mV step, spends about 15 mV of the 30 mV at 3 sigma, and 5 mA at 1.6 V costs 4 to 9 mV more, so the amplifier's load regulation is the next lever. After the amplifier's change for the supply steps (see Error amplifier and pass device), which was made for the start-up and line-step faults and not as an attempt on this row, the CI sign-off on the extracted core gives 1.1749 V at tt, 1.1722 V at ss_cold and 1.1689 V at ff_hot at mean - 3 sigma (clean clone of aa772f1), so the row is met at tt and ss_cold and missed by 1.1 mV at ff_hot. No second attempt is recorded yet.
+The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1.4 mV/K. `make alpha` (benches/design/alpha.sp, a 10u/2u hv NMOS at 0.1 V drain, tt) gives 0.588 V at 27 C and 0.701 mV/K, and the same deck at ss and -40 C gives 0.673 V. The CTAT fraction and R2/R1 were therefore set from the CTAT generator's own simulated curve, not from the plan's numbers. The generator gives 375 mV at tt and 27 C with a slope of -0.73 mV/K, and the PTAT source gives 5.06 uA. A box fit of (1 + R2/R1)·VCTAT + R2·IPTAT to 1.20 V over -40 to 105 C gives R2 = 94.1 kΩ and R1 = 101.3 kΩ at code 8, with 8.7 mV of curvature left. Held over supply and load after one trim, that point put the output's peak near 65 C, so -40 C at 1.6 V and 5 mA fell 17 mV below the trimmed value on the nominal tt sample. A more negative slope moves the peak to about 27 C: R2 = 91.69 kΩ and R1 = 95.31 kΩ at code 8 (the defaults of xschem/trim_ladder_gen.py) raise the lowest output of the nominal sample from 1.1800 to 1.1829 V and cut the spread over the whole range from 22.8 to 18.4 mV (`signoff sim signoff/cuneo_rail.toml trimmed --corner tt --samples 0`, before and after). This is the first recorded attempt on the accuracy row (vout_low). After it the CI sign-off gives 1.1691 V at tt and 1.1647 V at ss_cold at mean - 3 sigma of 20 samples, still below 1.170 V. The trim residue, uniform over a 17.5 mV step, spends about 15 mV of the 30 mV at 3 sigma, and 5 mA at 1.6 V costs 4 to 9 mV more, so the amplifier's load regulation is the next lever. After the amplifier's change for the supply steps (see Error amplifier and pass device), which was made for the start-up and line-step faults and not as an attempt on this row, the CI sign-off on the extracted core gives 1.1749 V at tt, 1.1722 V at ss_cold and 1.1689 V at ff_hot at mean - 3 sigma (clean clone of aa772f1), so the row is met at tt and ss_cold and missed by 1.1 mV at ff_hot.
+
+The second recorded attempt on the row works on the loss with load and low supply, and leaves the CTAT generator and the ladder as they are. On the nominal sample the lowest held output comes at 1.6 V and 5 mA, at -40 C for ff_hot (1.1919 V) and at 105 C for ss_cold (1.1792 V), on the schematic and on the extracted core alike (`signoff sim signoff/cuneo_rail.toml trimmed --corner ff_hot --samples 0 --schematic`, likewise for ss_cold and without --schematic). Each cost below is read from the same run with the other two conditions held.
+
+| Cost at the lowest point | ff_hot, -40 C | ss_cold, 105 C |
+|---|---|---|
+| 5 mA against 0 mA, 1.6 V | 5.9 mV | 8.7 mV |
+| 5 mA against 0 mA, 3.3 V | 3.5 mV | 4.4 mV |
+| 1.6 V against 3.3 V, 0 mA | 1.3 mV | 2.8 mV |
+| End of the range against 27 C, 3.3 V, 0 mA | 10.5 mV | 9.7 mV |
+
+The load term is the amplifier's finite gain. The same transients with sense, vctat and the gate read out show that from 0 to 5 mA at ss_cold and 105 C the input error grows by 2.1 mV at 3.3 V and by 4.1 mV at 1.6 V, while the gate falls by 0.63 and 0.68 V. The gain from the input to the gate is therefore about 300, and about 165 at 1.6 V, where the gate must go down to 0.35 V. The extracted core has no wire resistance between the pass device and fb, so no IR drop takes part. The supply term comes from the PTAT source. Its current, read across the output sink's degeneration, rises by 0.26 to 0.36 % from 3.3 to 3.6 V and falls by 0.3 to 0.4 % at 1.6 V. NMOS cascodes of 200u/2u and PMOS cascodes of 400u/1u left that change as it was at ff_hot, so its cause is not found yet.
+
+One change at a time was tried in the held transients of the nominal sample, at the code that the search had chosen. The figures are the rise of the lowest output.
+
+| Change | ff_hot, -40 C | ss_cold, 105 C |
+|---|---|---|
+| MP1 and MP1O 128u/2u | +0.7 mV | +0.9 mV |
+| NMOS mirrors 80u/4u | +2.5 mV | +3.6 mV |
+| NMOS mirrors 80u/8u | +3.7 mV | +4.8 mV |
+| NMOS mirrors 40u/4u | +2.8 mV | +2.7 mV |
+| NMOS mirrors 40u/8u | +3.8 mV | -6.2 mV |
+| Pass device twice as wide | +2.7 mV | +4.6 mV |
+
+The NMOS mirrors' output conductance sets most of the gain at the gate. At 40u/8u the diode voltage is so high that MN1O can't pull the gate down to 0.35 V at ss_cold. Lengthening only MN1 and MN1O gave the two pair loads different gate voltages, which added an input offset of 3.8 mV at 3.3 V and 1.1 mV at 1.6 V (ss_cold, 105 C, no load). Four versions were then run through the whole IP's benches on the schematic.
+
+| Figure on the schematic | Before | Mirrors 80u/4u | Mirrors 40u/4u | Mirrors 40u/4u, tail of 4 units | Pass device twice as wide |
+|---|---|---|---|---|---|
+| Lowest output, nominal sample, ff_hot (V) | 1.1919 | 1.1944 | not run | not run | not run |
+| Lowest output, nominal sample, ss_cold (V) | 1.1792 | 1.1828 | not run | not run | not run |
+| Lowest output at mean - 3 sigma of 20 samples, ff_hot (V) | 1.1700 | 1.1694 | not run | not run | not run |
+| Least phase margin, ff_hot (degrees) | 48.0 | 46.6 | 48.6 | 44.8 | 51.9 |
+| Least phase margin at 5 mA, ff_hot (degrees) | 55.5 | 51.0 | 60.0 | 60.0 | 66.8 |
+| Least phase margin, tt (degrees) | 50.2 | 49.0 | not run | not run | not run |
+| Load-step undershoot, tt (mV) | 30.3 | 34.0 | 33.1 | not run | 31.3 |
+| Line-step deviation, tt (mV) | 97.6 | 111.0 | 109.4 | 79.7 | 159.8 |
+
+The rows come from `signoff sim signoff/cuneo_rail.toml BENCH --corner C --schematic` with BENCH trimmed (with --samples 0 for the nominal sample), load_step and line_step, and from `signoff sim signoff/cuneo_rail.toml loop_schematic --corner C`. At tt the 80u/4u mirrors also kept regulation (1.1975 to 1.1997 V, before 1.1959 to 1.1998 V), psrr (26.07 dB, before 25.86 dB) and start-up (2.84 % and 8.4 us, before 2.76 % and 7.5 us) within their rows. The three versions with the tail as it was, however, made the falling 1 us supply edge worse (2.85 to 2.35 V at 0.1 mA with 100 pF), which the schematic meets at tt by only 2.4 mV. With the 40u/4u mirrors the gate trails VDD by up to 3.6 mV more during that edge (the bench's deck for 100 pF rerun with the gate saved), and because the pass device works in weak inversion at 0.1 mA, that lag lowers the output by a further 12 mV. The longer mirrors lower the pole at n1 and n2, so the pull-down follows the input error more slowly. A tail of 4 units instead of 3 raises that pole again, and with the 40u/4u mirrors the falling edge then gives 79.7 mV at tt, but the least phase margin at ff_hot falls to 44.8 degrees (no load, 100 pF, code 0), below the row's 45 degrees. With the 80u/4u mirrors the 20 samples at ff_hot give 1.1694 V at mean - 3 sigma, against 1.1700 V before on the schematic (1.1689 V in the CI sign-off on the extracted core). The lowest output now lies 12.9 mV below the trimmed value on average instead of 14.5 mV, but in three samples the higher output at 2.5 mA moved the search to the next lower code. That lowered the mean residue from +1.3 to -0.4 mV and took the gain back, because the residue, uniform over a step, sets most of the spread (5.3 and 5.5 mV sigma). No version was kept, so the circuit is as before and the row stays missed at ff_hot. The 40u/4u mirrors with a tail between 3 and 4 units, or with 4 units and more phase margin at ff_hot, have not been tried.
 
 ## PTAT source
 
@@ -26,7 +63,7 @@ The plan assumed hv NMOS thresholds near 0.87 V at ss and -40 C and a slope of 1
 - The amplifier could hold the pass device off against the loop start-up when the sense input stood above VCTAT at low VOUT. The start-up now mutes the push-pull pull-up until VOUT passes about 0.9 V.
 - The 10 us ramp first overshot by 35 to 41 % at tt and ff_hot, because the gate can't slew with the supply through 8 pF in weak inversion. An RC timer (kn) holds the pass device off while VDD rises faster than about 0.05 V/us.
 - The loop gain at the probe was negative at DC at 0.1 and 5 mA (-1.9e5 at 5 mA, tt, code 0), because the adaptive tail closed a positive loop inside the amplifier. MA adds tail current as the gate falls. The pull-down passes its share on through one NMOS mirror, while the pull-up passes it through MN2O and the 4u/1u mirror MP1/MP1O, whose diode voltage moved with current and shifted both mirror ratios, so more tail current pulled the gate further down. With the amplifier alone at the 5 mA operating point and MA's gate driven on its own, the gain back to the gate was +1.06 (1.0 to 1.4 from 0.1 to 5 mA at every corner). With MA's gate held at 2.168 V, the whole IP gave +1.15e4 at 10 mHz and 73 degrees. MP1 and MP1O are now 64u/1u, so they work in weak inversion and p1 hardly moves, and the NMOS mirrors are 80u/2u, which halves the spread that mirror mismatch adds. The local gain is 0.49 at most over 0 to 5 mA at the three corners on the amplifier's own bench, and 0.88 at most at mean + 3 sigma of 30 mismatch samples. The loop bench gives 58 to 82 degrees at tt and ff_hot (`signoff sim signoff/cuneo_rail.toml loop --corner tt --at iload=0.005`, and likewise for 0 and 0.1 mA and ff_hot). Because the amplifier no longer gains from that loop, VOUT at code 8 falls by 3.8 mV from 0 to 5 mA at tt, where it rose by 0.95 mV before.
-- Headroom at ss, -40 C, 1.6 V and 5 mA (dropout bench seed, code 8, VOUT 1.2405 V): the pass device has 0.36 V across it with 1.28 V of gate drive, so it works in triode, and the gate sits 0.32 V above ground at the bottom of the amplifier's swing. The tail source has 0.27 V, the input pair's margin is 415 mV, the PTAT mirror has 0.16 V and vctat is 0.449 V. The loop still regulates (dropout 0.43 %), but its DC gain there falls to 54 dB at code 0, 44 dB at code 8 and 29 dB at code 15, against 80 dB at tt, and its crossover at code 15 drops to 1.9 MHz (loop bench in the CI sign-off). This is why 5 mA at 1.6 V costs 4 to 9 mV in the accuracy bench, and a larger pass device is the lever for the accuracy row.
+- Headroom at ss, -40 C, 1.6 V and 5 mA (dropout bench seed, code 8, VOUT 1.2405 V): the pass device has 0.36 V across it with 1.28 V of gate drive, so it works in triode, and the gate sits 0.32 V above ground at the bottom of the amplifier's swing. The tail source has 0.27 V, the input pair's margin is 415 mV, the PTAT mirror has 0.16 V and vctat is 0.449 V. The loop still regulates (dropout 0.43 %), but its DC gain there falls to 54 dB at code 0, 44 dB at code 8 and 29 dB at code 15, against 80 dB at tt, and its crossover at code 15 drops to 1.9 MHz (loop bench in the CI sign-off). This is why 5 mA at 1.6 V costs 4 to 9 mV in the accuracy bench, and a larger pass device is the lever for the accuracy row. A pass device twice as wide was later tried and not kept, because it made the falling line step worse (see Design point).
 - The recovery from a dip of VDD to 1.0 V still overshoots (22.8 % at tt in the startup bench, measured from the start of the returning ramp, and 22.0 % after the mirror change above). Attempts so far, each on the amplifier alone unless noted: a rectified boost of the tail by 0.8·(I2 - I1) gave 10.7 % at tt; a capacitive VDD-rate detector driving the timer was too slow; a ratio comparator that pulls the gate up when the sense side carries 1.1 times the other gave 4.4 % at tt and 4.85 % at ff_hot in its own decks, but its on-off action stopped the trim-search transient of the whole IP at tt (timestep too small), so it was not kept. The row stays open in signoff/pending.
 - A supply that rose while the output regulated switched the output off (code 8 at tt, 1.8 to 3.6 V in 10 us at 0.1 mA). The kn timer let MPU pull the gate up with about 19 uA against 1 to 2 uA of amplifier drive, the pass device turned off and the start-up mute then restarted the loop. The same step on a reduced deck under build/ (rail_core with tap 8 held on, no trim logic, the line_step waveform at tt and 0.1 mA) took VOUT to -1212 mV from its settled value. With MPU's gate simply tied to VDD the same deck gave +102 and -117 mV on the 10 us edges and +204 and -308 mV on the 1 us edges. The timer (MK at 0.25 uA, CKN) is gone. MK is now one ib unit that holds kn at VDD whenever ib flows, a 0.3u/100u PMOS (MKD) pulls kn low only while ib is absent, and MPU is halved to 2u/1u. MPU therefore holds the pass device off while the amplifier is unbiased and stays off (kn within 50 mV of VDD) through every supply and load edge of the line_step waveform. Note that MKD is weak against the well capacitance of kn, so during a 10 us ramp kn trails VDD by only 0.3 V until ib flows (reduced deck, ff_hot), and MPU holds the gate only weakly there. The feed-forward through CP1 and CP2 lifts the gate with the ramp in that interval.
 - Without the timer the supply edges still moved the output by up to 300 mV at 0.1 mA. At light load the pass device works in weak inversion, so a gate that lags the supply by 8 mV raises its current by a third, and VOUT simply follows VDD until the loop reacts. The gate was in fact tracking VDD to within 30 mV, and the loop (185 kHz crossover at no load, tail 1 uA) could not do better within a 1 us edge. A larger tail alone raises the crossover past the no-load output pole, so three changes were made together. The bleed is cut from 12 to 4 rppd units (19 to 58 uA), which moves the no-load pole to about 1.5 MHz, the tail goes from 1 to 3 ib units, and CP1 and CP2 (7 pF in all, p1 to VSS) feed the supply's slope forward. A rising VDD draws C·dV/dt through the diode MP1, which MP1O copies into the gate, and a falling VDD cuts MP1's current, which removes the pull-up. On the reduced deck this gives +21 to +37 mV and -26 to -97 mV at tt and 0.1 mA, and the loop's crossover at no load with 100 pF external rises to 430 to 450 kHz, with 57 degrees at tt (6 pF of feed-forward) and 53 degrees at ff_hot (7 pF), from a Middlebrook probe on the reduced deck. The bleed and the tail add an estimated 45 uA of quiescent current.
