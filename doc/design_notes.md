@@ -43,6 +43,8 @@ The NMOS mirrors' output conductance sets most of the gain at the gate. At 40u/8
 
 The rows come from `signoff sim signoff/cuneo_rail.toml BENCH --corner C --schematic` with BENCH trimmed (with --samples 0 for the nominal sample), load_step and line_step, and from `signoff sim signoff/cuneo_rail.toml loop_schematic --corner C`. At tt the 80u/4u mirrors also kept regulation (1.1975 to 1.1997 V, before 1.1959 to 1.1998 V), psrr (26.07 dB, before 25.86 dB) and start-up (2.84 % and 8.4 us, before 2.76 % and 7.5 us) within their rows. The three versions with the tail as it was, however, made the falling 1 us supply edge worse (2.85 to 2.35 V at 0.1 mA with 100 pF), which the schematic meets at tt by only 2.4 mV. With the 40u/4u mirrors the gate trails VDD by up to 3.6 mV more during that edge (the bench's deck for 100 pF rerun with the gate saved), and because the pass device works in weak inversion at 0.1 mA, that lag lowers the output by a further 12 mV. The longer mirrors lower the pole at n1 and n2, so the pull-down follows the input error more slowly. A tail of 4 units instead of 3 raises that pole again, and with the 40u/4u mirrors the falling edge then gives 79.7 mV at tt, but the least phase margin at ff_hot falls to 44.8 degrees (no load, 100 pF, code 0), below the row's 45 degrees. With the 80u/4u mirrors the 20 samples at ff_hot give 1.1694 V at mean - 3 sigma, against 1.1700 V before on the schematic (1.1689 V in the CI sign-off on the extracted core). The lowest output now lies 12.9 mV below the trimmed value on average instead of 14.5 mV, but in three samples the higher output at 2.5 mA moved the search to the next lower code. That lowered the mean residue from +1.3 to -0.4 mV and took the gain back, because the residue, uniform over a step, sets most of the spread (5.3 and 5.5 mV sigma). No version was kept, so the circuit is as before and the row stays missed at ff_hot. The 40u/4u mirrors with a tail between 3 and 4 units, or with 4 units and more phase margin at ff_hot, have not been tried.
 
+The CTAT generator's change to a bipolar emitter (see CTAT generator), made for the drawn core's row and not as an attempt on this one, then met the row. The output's drift after trim over temperature, supply and load fell from 18 to 23 mV to 10 to 15 mV, because half of VBE follows the PTAT term's curvature better than the NMOS threshold did, and the untrimmed output no longer moves with process, so every sample lands on codes 7 to 9. With 20 mismatch samples at each corner on the extracted core the lowest output at mean - 3 sigma is 1.1758 V at tt, 1.1769 V at ss_cold and 1.1788 V at ff_hot, and the highest at mean + 3 sigma is at most 1.2229 V (ss_cold) (`signoff sim signoff/cuneo_rail.toml trimmed --corner tt,ss_cold,ff_hot --samples 20`). The trim residue, with a sigma of 4.9 to 5.4 mV over the samples, is now the largest term. Note that the kit's mismatch library gives pnpMPA no device mismatch, so these samples carry no spread from the emitter.
+
 ## PTAT source
 
 - The first NMOS self-cascode put the pair in triode (1 to 4 uA, an effective K near 1.3), because the cascodes were too narrow. The cascodes are now wide and short, biased from a string of rppd units.
