@@ -191,10 +191,11 @@ cases that the benches did not hold. Each case below was reproduced or recompute
    * - RV5
      - vout_low missed: 1.1691 V at tt and 1.1647 V at ss_cold (mean - 3 sigma).
      - medium
-     - Three attempts are recorded in the design notes. The ladder was re-centred,
-       the amplifier's gain was tried four ways and not kept, and the CTAT generator
-       now takes half of a bipolar emitter's VBE, which halves the drift after trim.
-       The row is met at every corner (1.1758 V at tt, mean - 3 sigma).
+     - Two attempts are recorded in the design notes. The ladder was re-centred, and
+       the amplifier's gain was tried four ways and not kept. The CTAT generator's
+       change to half of a bipolar emitter's VBE, made for the drawn core, then halved
+       the drift after trim, and the row is met at every corner (1.1758 V at tt,
+       mean - 3 sigma).
      - trimmed at every corner with 20 samples.
    * - RV6
      - The noise bench ranked devices by ngspice's per-instance totals, which are
