@@ -56,7 +56,7 @@ The CTAT generator's change to a bipolar emitter (see CTAT generator), made for 
 
 ## CTAT generator
 
-- The slope is limited to about -0.73 mV/K. The corner window of 0.28 to 0.45 V for VCTAT leaves room for no more, because the process shift of the threshold takes about 70 mV of the 170 mV window.
+- With the threshold-referenced generator of the first cut the slope was limited to about -0.73 mV/K. The corner window of 0.28 to 0.45 V for VCTAT left room for no more, because the process shift of the threshold took about 70 mV of the 170 mV window. The bipolar generator below keeps that slope, so the ladder's design point stands.
 - VCTAT was first a fixed fraction of an hv NMOS diode's VGS (MD 200u/4u, fed by 9 rppd units of 80u from vout, with an rhigh divider of 3 top and 7 bottom units of 60u), so the untrimmed output followed the threshold across process (see The drawn core). VCTAT is now half of a pnpMPA emitter's VBE. The emitter (1u by 2u, base and collector at vss) is fed by the same 9 rppd units, and the rhigh divider has 5 top and 5 bottom units. The feed carries 2.4 uA at 27 C, of which the emitter takes about 1.5 uA, and the small emitter then works at 0.750 V, where VBE falls by only 1.46 mV/K, so half of it has the old generator's slope and R2/R1 at code 8 (91.69 and 95.31 kΩ) still gives a flat output. The saturation current of pnpMPA moves to 0.87 and 1.13 times nominal at the kit's HBT corners, which signoff's ss_cold and ff_hot take through their hbt setting, and the feed's resistor corner moves the emitter current by about 10 %. VCTAT at 27 C therefore moves by only 0.4 mV across the three corners. The generator alone gives the figures below over -40 to 105 C, fed at 1.2 V and at 1.12 V (`signoff sim benches/design/ctat.toml ctat_sweep --corner tt --schematic`, and likewise for ss_cold and ff_hot).
 
 | Corner | VCTAT at 27 C | Slope | VCTAT over temperature and feed | Line sensitivity | Largest feed current |
