@@ -70,7 +70,7 @@ $(BUILD)/lvs/rail_core.spice: $(CORE_NETLISTS) spice/rail_core.spice
 # the drawn core, from the kit's PCells
 LAYOUT_SCRIPTS := layout/rail_core.py layout/amplifier.py layout/ladder.py layout/references.py
 layout: $(BUILD)/gds/rail_core.gds
-$(BUILD)/gds/rail_core.gds: $(LAYOUT_SCRIPTS)
+$(BUILD)/gds/rail_core.gds: $(LAYOUT_SCRIPTS) xschem/trim_ladder.sch
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/rail_core.py
 

@@ -149,7 +149,7 @@ def stepped(codes, vdd, temp, name, load=TRIM_LOAD):
     try:
         log = poweron.run_stepped(path, deck)
     except SimulationFailed as error:
-        if "imestep too small" not in str(error) or GEAR not in text:
+        if "imestep too small" not in str(error):
             raise
         print(f"{path.name} stopped under Gear; rerunning under the trapezoidal rule at "
               f"{poweron.FINE_STEP * 1e9:g} ns steps", flush=True)

@@ -1,5 +1,6 @@
 # Trim ladder and pass device
 import os
+import re
 import sys
 
 KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
@@ -7,6 +8,9 @@ sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/so
 
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "xschem", "trim_ladder.sch")
+UNIT_LENGTH, UNITS = 20.0, 31
 
 GATPOLY, CONT, METAL1, METAL2, VIA1 = (5, 0), (6, 0), (8, 0), (10, 0), (19, 0)
 NWELL, THICKGATEOX, METAL5, TOPMETAL1 = (31, 0), (44, 0), (67, 0), (126, 0)
@@ -127,9 +131,20 @@ def draw_pass_device(layout):
     return cell
 
 
+def ladder_pieces():
+    """(vout end piece, tap pieces, vss end piece) in um, from the generated schematic."""
+    with open(SCHEMATIC) as sheet:
+        lengths = [float(length) for length in re.findall(r"\{name=R\d+ w=1e-6 l=([0-9.]+)e-6 model=rppd", sheet.read())]
+    pieces = [length for length in lengths if length != UNIT_LENGTH]
+    if lengths.count(UNIT_LENGTH) != UNITS or len(pieces) != 17:
+        raise SystemExit(f"{SCHEMATIC}: expected {UNITS} units and 17 shorter pieces, found "
+                         f"{lengths.count(UNIT_LENGTH)} and {len(pieces)}")
+    return pieces[0], pieces[1:-1], pieces[-1]
+
+
 def draw_trim_ladder(layout):
     cell = layout.create_cell("trim_ladder")
-    graded = [5.13, 5.04, 4.95, 4.86, 4.77, 4.68, 4.59, 4.5, 4.74, 4.65, 4.55, 4.46, 4.36, 4.27, 4.18]
+    vout_end, graded, vss_end = ladder_pieces()
     unit_pitch, slot_pitch = 2.0, 3.6
     unit_x0, tap_piece_x0 = 6.6, 14.4
     y_switch, y_long, y_graded, y_unit = 4.6, 3.8, 10.6, 24.0
@@ -159,13 +174,13 @@ def draw_trim_ladder(layout):
     r1_position = {k: 31 - 2 * k for k in range(1, 16)}
     r2_position = {k: 30 - 2 * (k - 32) for k in range(32, 48)}
     for position in range(-1, 32):
-        resistor(unit_x(position), y_unit, 20.0)
+        resistor(unit_x(position), y_unit, UNIT_LENGTH)
     bottom_head, top_head = y_unit - 0.28, y_unit + 20.28
 
     # place the graded row: dummy, R2 end piece, R1 end piece, then dummy, tap pieces, dummy
     # The three long pieces stand lower, beside the switches, and sit under the first unit
     # columns so that their links to the unit row run straight up.
-    lengths = [13.24, 13.24, 11.84] + graded + [4.18]
+    lengths = [vss_end, vss_end, vout_end] + graded + [graded[-1]]
     for slot, length in enumerate(lengths):
         resistor(slot_x(slot), slot_bottom(slot), length)
     dummy_x = slot_x(3) - slot_pitch

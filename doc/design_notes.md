@@ -111,7 +111,7 @@ The CTAT generator's change to a bipolar emitter (see CTAT generator), made for 
 
 The taps were graded for equal 17.5 mV steps at tt, which puts the span above code 8 at 7 steps, 122.5 mV or 10.2 % of 1.2 V. At the crossing of ss, 105 C and 1.6 V the trim bench gave 9.96 % (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), just below the 10 % row. The seven steps above code 8 were then graded for 17.8 mV (xschem/trim_ladder_gen.py, --up-step), which lengthens the seven tap pieces above tap 8 by 0.06 to 0.08 um and shortens R1's end piece from 14.76 to 14.25 um. The ladder's layout takes the same lengths and still passes DRC and LVS. At ss_cold_high the span above code 8 rose from 10.05 to 10.22 % and the largest step from 18.01 to 18.25 mV. The figures at the other corners are in doc/crossings.md and in the CI sign-off.
 
-Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved with process, and the spans above code 8 at the corners came close to the nominal one. With 17.8 mV steps above code 8 the trim bench gave 10.05 % above code 8 at tt, 10.01 % at ff_hot, 9.82 % at ss_hot_low and 9.98 % at tt_rc_wcs. Those steps are now graded for 18.4 mV, which lengthens the seven tap pieces above tap 8 by 0.13 to 0.16 um and shortens R1's end piece from 14.25 to 13.24 um. The ladder's layout takes the same lengths and passes DRC and LVS. Tap 8 and the taps below it are unchanged, so the core row and the output at code 8 are too. The real steps then shrank from code 0 towards code 8, by 0.8 mV at tt and by 2.1 mV at the crossing of ff, -40 C and 3.6 V, where the step from code 0 to code 1 was 19.85 mV against the 20 mV limit (`signoff sim benches/crossings.toml trim --corner ff_cold_high`). At -40 C the emitter sits near 0.85 V, so the code-0 output of 1.05 V leaves only about 0.2 V across the feed string. The generator's line sensitivity there rises from 0.052 V/V with a 1.2 V feed to 0.13 V/V with 1.05 V, against 0.041 and 0.068 V/V at tt (`signoff sim benches/design/ctat.toml ctat_line --corner ff_cold_high --schematic`, and likewise for tt). The steps at and below code 8 are therefore graded for 17.2 mV, which shortens the eight tap pieces below tap 8 by 0.09 to 0.11 um and lengthens R2's end piece from 11.08 to 11.84 um. The ladder's layout takes these lengths too and passes DRC and LVS. The trim bench now gives the figures below (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and `signoff sim benches/crossings.toml trim --corner ss_hot_low` for the crossings). The largest step is 19.41 mV, from code 0 to code 1 at ff_cold_high, and the smallest span is 10.15 % above code 8 at ss_hot_low.
+Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved with process, and the spans above code 8 at the corners came close to the nominal one. With 17.8 mV steps above code 8 the trim bench gave 10.05 % above code 8 at tt, 10.01 % at ff_hot, 9.82 % at ss_hot_low and 9.98 % at tt_rc_wcs. Those steps are now graded for 18.4 mV, which lengthens the seven tap pieces above tap 8 by 0.13 to 0.16 um and shortens R1's end piece from 14.25 to 13.24 um. The ladder's layout takes the same lengths and passes DRC and LVS. Tap 8 and the taps below it are unchanged, so the core row and the output at code 8 are too. The real steps then shrank from code 0 towards code 8, by 0.8 mV at tt and by 2.1 mV at the crossing of ff, -40 C and 3.6 V, where the step from code 0 to code 1 was 19.85 mV against the 20 mV limit (`signoff sim benches/crossings.toml trim --corner ff_cold_high`). At -40 C the emitter sits near 0.85 V, so the code-0 output of 1.05 V leaves only about 0.2 V across the feed string. The generator's line sensitivity there rises from 0.052 V/V with a 1.2 V feed to 0.13 V/V with 1.05 V, against 0.041 and 0.068 V/V at tt (`signoff sim benches/design/ctat.toml ctat_line --corner ff_cold_high --schematic`, and likewise for tt). The steps at and below code 8 are therefore graded for 17.2 mV, which shortens the eight tap pieces below tap 8 by 0.09 to 0.11 um and lengthens R2's end piece from 11.08 to 11.84 um. The ladder's layout takes these lengths too and passes DRC and LVS. The lengths had been typed into layout/ladder.py a second time, so layout/ladder.py now reads the pieces from xschem/trim_ladder.sch, and the drawn GDS came out identical to the typed version. The trim bench now gives the figures below (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and `signoff sim benches/crossings.toml trim --corner ss_hot_low` for the crossings). The largest step is 19.41 mV, from code 0 to code 1 at ff_cold_high, and the smallest span is 10.15 % above code 8 at ss_hot_low.
 
 | Corner | Steps | Span below / above code 8 |
 |---|---|---|
