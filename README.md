@@ -48,7 +48,7 @@ In the product vout and fb are one net, joined by a short strap where the two pi
 
 ## Results
 
-Every figure below comes from the CI sign-off, `.ci/run` on a clean clone of commit d18db55 with an empty HOME (`signoff run signoff/cuneo_rail.toml` and `signoff run signoff/rail_core.toml`). The corners are tt (3.3 V, 27 C), ss_cold (ss, 1.6 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 3.6 V, 105 C, bcs). A single figure is the worst over the codes, loads and supplies that the row runs at that corner, and a range gives the least and the greatest. The view says what the core was simulated as. The extracted core is rail_core from the drawn layout, and the schematic is rail_core_schematic. The output capacitor, the level shifters and the trim logic are their schematics in every row.
+Every figure below comes from the CI sign-off, `.ci/run` on a clean clone of commit 1aa2728 with an empty HOME (`signoff run signoff/cuneo_rail.toml` and `signoff run signoff/rail_core.toml`). The corners are tt (3.3 V, 27 C), ss_cold (ss, 1.6 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 3.6 V, 105 C, bcs). A single figure is the worst over the codes, loads and supplies that the row runs at that corner, and a range gives the least and the greatest. The view says what the core was simulated as. The extracted core is rail_core from the drawn layout, and the schematic is rail_core_schematic. The output capacitor, the level shifters and the trim logic are their schematics in every row.
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Then run the sign-off on every configuration, as CI does:
 
 To run one bench at one corner while you work, use `signoff sim signoff/cuneo_rail.toml BENCH --corner tt`. `--schematic` simulates the core's schematic in place of its extraction.
 
-`.ci/run` installs what the build uses, calls `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. On 8 cores the whole run took 1393 s (23 minutes) on a clean clone of d18db55 with an empty HOME. The set-up, build and tests took 36 s, the sign-off of the whole IP 1336 s and that of the drawn core 21 s. Most of the time goes into the accuracy bench's 60 mismatch runs.
+`.ci/run` installs what the build uses, calls `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. On 8 cores the whole run took 1332 s (22 minutes) on a clean clone of 1aa2728 with an empty HOME. The set-up, build and tests took 31 s, the sign-off of the whole IP 1280 s and that of the drawn core 21 s. Most of the time goes into the accuracy bench's 60 mismatch runs.
 
 ## Sources
 
