@@ -78,6 +78,11 @@ $(BUILD)/gds/rail_core.gds: $(LAYOUT_SCRIPTS) xschem/trim_ladder.sch
 layout_picture: $(BUILD)/gds/rail_core.gds layout/plot.py
 	LAYOUT_GDS=$< LAYOUT_PNG=doc/rail_core_layout.png LAYOUT_PIXELS=800 klayout -zz -r layout/plot.py
 
+# the trim logic through the kit's OpenROAD flow into build/flow
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
 # threshold slope of the hv NMOS, the design point's first input
 .PHONY: alpha
 alpha: $(BUILD)/design/alpha.log
