@@ -17,3 +17,8 @@ $(BUILD)/rtl/trim_decoder.v: rtl/trim_decoder.sv rtl/synth.tcl
 
 $(BUILD)/rtl/trim_decoder.spice: $(BUILD)/rtl/trim_decoder.v rtl/netlist_to_spice.py
 	python3 rtl/netlist_to_spice.py $< $(STDCELL_SPICE) -o $@
+
+# testbench and reset test in Icarus, on the RTL and the netlist
+.PHONY: logic_bench
+logic_bench: $(BUILD)/rtl/trim_decoder.v
+	python3 benches/logic_bench.py
