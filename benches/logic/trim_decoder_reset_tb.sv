@@ -23,7 +23,8 @@ module trim_decoder_reset_tb;
         #SettleNs;
         $display("rst_n %b, trim %b: tap_sel %b", rst_n, trim, tap_sel);
 
-        // count unknown or floating outputs
+        // Count unknown or floating outputs. The RTL's simulation drops a write
+        // at an unknown index and shows no X there, so this runs on the netlist too.
         foreach (tap_sel[bit_index])
             if ($isunknown(tap_sel[bit_index])) begin
                 unknowns++;

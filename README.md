@@ -77,13 +77,13 @@ Every figure below comes from the CI sign-off, `.ci/run` on a clean clone of com
 | Farthest N+ outside a well from a substrate tie | at most 20 um | drawn layout | 11.1 um | | |
 | Spacings beside wide metal below the rule | 0 | drawn layout | 0 | | |
 
-The line step misses on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, at ss_cold with and without 100 pF and at tt with 100 pF, because a falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The noise stretch row is not met, and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. On a reduced deck of the core with tap 15 held on, the recovery from a supply dip overshoots by 5.6 % at tt, and no CI bench runs the start-up at that code. The Verilog-A model, the logic bench and the flow of the trim logic are not built yet. Each of these stands in signoff/pending with its reason, and CI prints that list. The sign-off of the whole IP therefore ends with SIGNOFF OPEN, 24 of 31 items passed, and the drawn core's own sign-off ends with SIGNOFF PASS.
+The line step misses on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, at ss_cold with and without 100 pF and at tt with 100 pF, because a falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The noise stretch row is not met, and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. On a reduced deck of the core with tap 15 held on, the recovery from a supply dip overshoots by 5.6 % at tt, and no CI bench runs the start-up at that code. The Verilog-A model and the flow of the trim logic are not built yet. The logic bench came after that run, so its two rows are not in the table. Each of these stands in signoff/pending with its reason, and CI prints that list. The sign-off of the whole IP therefore ends with SIGNOFF OPEN, 24 of 31 items passed, and the drawn core's own sign-off ends with SIGNOFF PASS.
 
 The start-up and the loop were also run with 20 mismatch samples at ss_cold outside CI (doc/mismatch.md), and each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
 ## Getting started
 
-The project needs the tools of this machine image: ngspice 45, xschem, Yosys with read_slang, KLayout with its Python module, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, and the project is not signed off while it does.
+The project needs the tools of this machine image: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog 13 (/usr/local/bin/iverilog), KLayout with its Python module, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, and the project is not signed off while it does.
 
 Run the whole IP at the typical corner. This sets up build/venv (numpy, scipy, pytest, matplotlib), netlists the cells, synthesises the trim logic and draws the core, then prints the chosen code and VOUT at 0 and 5 mA:
 
@@ -110,7 +110,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/cuneo_ra
 | spice/ | rail_core (the core's level, with estimated wire loads for its schematic) and cuneo_rail (the whole IP, and cuneo_rail_open with vout and fb apart) |
 | layout/ | The KLayout script that draws rail_core from the kit's PCells (rail_core.py, with one part file each for the references, the ladder and pass device, and the amplifier), the layout rules check (rules.py) and the picture script |
 | rtl/ | trim_decoder in SystemVerilog, its Yosys script and the netlist-to-SPICE converter |
-| benches/ | The benches that signoff runs, the crossing corners (crossings.toml), the DVDD-loss bench (dvdd_loss.py), and design runs in benches/design/ (alpha.sp for the threshold slope, ctat.toml for the CTAT generator alone over temperature and feed, trim_edge.py for one trim edge at four time steps, headroom.py for the operating point of every core transistor) |
+| benches/ | The benches that signoff runs, the trim logic's testbench and reset test (benches/logic/), the crossing corners (crossings.toml), the DVDD-loss bench (dvdd_loss.py), and design runs in benches/design/ (alpha.sp for the threshold slope, ctat.toml for the CTAT generator alone over temperature and feed, trim_edge.py for one trim edge at four time steps, headroom.py for the operating point of every core transistor) |
 | measure/ | Settling, overshoot, phase margin, box-method TC, PSRR, trim and operating-point figures |
 | tests/ | Tests of measure/ and of the layout rules, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The configurations, the locked limits and signoff/pending |
@@ -135,3 +135,5 @@ Each trim code needs its own power-up for the locked trim rows, because a DC sol
 The loop gain is measured by Middlebrook's double injection in cuneo_rail_open, between the pass device's drain (vout) and the feedback input (fb). The loop bench runs on the extracted core, and loop_schematic runs the same deck on the core's schematic for phase_margin_schematic. The tc and iq rows are judged on the schematic too, so those benches take rail_core_schematic, a copy of the core's schematic under its own name that the Makefile writes, while the other benches of the whole IP take the extracted rail_core.
 
 Noise is estimated with .noise at 5 mA from 10 Hz to 100 kHz. ngspice has no periodic noise analysis, and the trim logic is static in use. ngspice's per-instance totals are wrong for the kit's compiled devices, so the bench ranks every device by the root-sum-square of its own noise sources and fails unless the ranking adds up to the total.
+
+The trim logic is simulated in Icarus by benches/logic_bench.py, which `make logic_bench` also runs. Its testbench walks the 16 codes with RST_N high and then low, and after each settling delay compares tap_sel with a reference model of its own and, in reset, with the all-low code 8. The reset test starts with every input unknown, pulls RST_N low and counts the outputs that read X or Z. Both run on the RTL and on Yosys' netlist of kit cells with the kit's Verilog models, and the script prints failures and reset_unknowns summed over the two. The netlist run matters for the reset test, because a write at an unknown index is dropped in the RTL's simulation, which then shows no X where the gates do. `signoff sim signoff/cuneo_rail.toml logic_bench --corner tt` gives 0 failures and 0 unknown outputs.
