@@ -77,7 +77,7 @@ Every figure below comes from the CI sign-off, `.ci/run` on a clean clone of com
 | Farthest N+ outside a well from a substrate tie | at most 20 um | drawn layout | 11.1 um | | |
 | Spacings beside wide metal below the rule | 0 | drawn layout | 0 | | |
 
-The line step misses on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, at ss_cold with and without 100 pF and at tt with 100 pF, because a falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The noise stretch row is not met, and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. On a reduced deck of the core with tap 15 held on, the recovery from a supply dip overshoots by 5.6 % at tt, and no CI bench runs the start-up at that code. The Verilog-A model and the flow of the trim logic are not built yet. The logic bench came after that run, so its two rows are not in the table. Each of these stands in signoff/pending with its reason, and CI prints that list. The sign-off of the whole IP therefore ends with SIGNOFF OPEN, 24 of 31 items passed, and the drawn core's own sign-off ends with SIGNOFF PASS.
+The line step misses on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, at ss_cold with and without 100 pF and at tt with 100 pF, because a falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The noise stretch row is not met, and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. On a reduced deck of the core with tap 15 held on, the recovery from a supply dip overshoots by 5.6 % at tt, and no CI bench runs the start-up at that code. The logic bench came after that run, so its two rows are not in the table. The Verilog-A model and the flow of the trim logic are not built yet. Each of these stands in signoff/pending with its reason, and CI prints that list. The sign-off of the whole IP therefore ends with SIGNOFF OPEN, 24 of 31 items passed, and the drawn core's own sign-off ends with SIGNOFF PASS.
 
 The start-up and the loop were also run with 20 mismatch samples at ss_cold outside CI (doc/mismatch.md), and each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
