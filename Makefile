@@ -15,8 +15,8 @@ CORE_CELLS := ctat_gen ptat_source error_amp pass_device trim_ladder
 CORE_NETLISTS := $(CORE_CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlist setup run test check clean core_netlists layout layout_picture
-all: netlist logic core_netlists layout
+.PHONY: all netlist setup run test check clean core_netlists layout layout_picture model
+all: netlist logic core_netlists layout model
 
 include logic.mk
 
@@ -66,6 +66,12 @@ $(BUILD)/lvs/rail_core.spice: $(CORE_NETLISTS) spice/rail_core.spice
 	@mkdir -p $(@D)
 	cat $(CORE_NETLISTS) > $@
 	sed -e '/cparasitic/d' -e '/wire loads/d' spice/rail_core.spice >> $@
+
+# the behavioural model, compiled for ngspice
+model: $(BUILD)/model/cuneo_rail.osdi
+$(BUILD)/model/cuneo_rail.osdi: model/cuneo_rail.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # the drawn core, from the kit's PCells
 LAYOUT_SCRIPTS := layout/rail_core.py layout/amplifier.py layout/ladder.py layout/references.py

@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 # check the EDA tools of the machine image
 missing=()
-for tool in ngspice xschem yosys klayout signoff stdbuf; do
+for tool in ngspice openvaf xschem yosys klayout signoff stdbuf; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then

@@ -1,0 +1,310 @@
+"""Verilog-A model of cuneo_rail against the transistors."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import poweron
+import rail
+from run import inline, split
+
+# The project's model package comes ahead of this script, which has its name.
+sys.path.insert(0, str(rail.ROOT))
+from measure import MeasurementError  # noqa: E402
+from measure.operating import regulated  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+from model import fit  # noqa: E402
+
+ROOT = rail.ROOT
+OSDI = ROOT / "build" / "model" / "cuneo_rail.osdi"
+CARD = ROOT / "model" / "cuneo_rail.spice"
+
+TEMPERATURES = [*range(-40, 105, 15), 105]
+CODE = rail.DEFAULT_CODE
+CODES = range(16)
+FEEDS = (1.2, 1.1)
+LADDER_TOP = 1.2
+HEAVY_LOAD = 5e-3
+OUTPUT_CAP = 200e-12
+HIGHEST_SUPPLY = 3.6
+SUPPLY_STEP = 0.2
+
+# orders of the temperature polynomials
+CTAT_ORDER = 3
+PTAT_ORDER = 3
+LADDER_ORDER = 2
+
+# The ripple fit stops below the notch near 1 MHz, where the pass device's
+# own gain from VDD takes over, which the model's single loop does not have.
+RIPPLE_TO = 500e3
+
+CORE = "xdut.xopen.xcore"
+HELD = re.compile(r"^held (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$", re.M)
+MODEL_POINT = re.compile(r"^model (\d+) (\S+)$", re.M)
+
+
+def other_supply(vdd):
+    """The second supply of the line terms: 0.2 V up, or down where that leaves the range."""
+    return vdd + SUPPLY_STEP if vdd + SUPPLY_STEP <= HIGHEST_SUPPLY + 1e-9 else vdd - SUPPLY_STEP
+
+
+def blocks(corner, folder):
+    """CTAT generator, PTAT source and ladder over temperature, as {name: array}."""
+    vdd, other = corner["vdd"], other_supply(corner["vdd"])
+    lines = [f"* model blocks at {corner['name']}", f".include {poweron.environment('SIGNOFF_NETLIST')}", "",
+             "* CTAT generators at two feeds, each loaded by the amplifier's input gate"]
+    for index, feed in enumerate(FEEDS):
+        lines += [f"Vfeed{index} feed{index} 0 {feed}", f"Xctat{index} feed{index} 0 vctat{index} ctat_gen",
+                  f"XMinput{index} 0 vctat{index} 0 0 sg13_hv_pmos w=40u l=2u ng=1 m=1"]
+
+    # PTAT sources, each sinking from a node held at VCTAT and biasing an amplifier diode
+    lines += ["", "* PTAT sources at two supplies, sinking from a node held at VCTAT"]
+    for index, supply in enumerate((vdd, other)):
+        lines += [f"Vsupply{index} vdd{index} 0 {supply}", f"Xptat{index} vdd{index} 0 iptat{index} ibamp{index} ptat_source",
+                  f"Ehold{index} hold{index} 0 vctat0 0 1", f"Vsink{index} hold{index} iptat{index} 0",
+                  f"XMbias{index} ampbias{index} ampbias{index} vdd{index} vdd{index} sg13_hv_pmos w=20u l=2u ng=1 m=1",
+                  f"Vibamp{index} ampbias{index} ibamp{index} 0",
+                  f".nodeset v(xptat{index}.vg)=0.65 v(xptat{index}.vgc)=0.85 v(xptat{index}.vp)={supply - 0.9:.3f} "
+                  f"v(xptat{index}.kick)={supply}"]
+
+    # one ladder a code, its tap switched on at VDD
+    lines += ["", "* ladders, one a code", f"Von on 0 {vdd}"]
+    for code in CODES:
+        taps = " ".join("on" if tap == code else "0" for tap in CODES)
+        lines += [f"Vtop{code} top{code} 0 {LADDER_TOP}", f"Xladder{code} top{code} 0 sense{code} force{code} {taps} trim_ladder"]
+
+    vectors = ["v(vctat0)", "v(vctat1)", "i(vsink0)", "i(vsink1)", "i(vibamp0)", "i(vibamp1)"]
+    vectors += [f"v(sense{code})" for code in CODES] + [f"i(vtop{code})" for code in CODES]
+    lines += [".option method=gear reltol=1e-4", f".include {poweron.environment('SIGNOFF_HEADER')}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} 5", f"wrdata blocks.txt {' '.join(vectors)}", ".endc", ".end"]
+    path = folder / "blocks.sp"
+    path.write_text("\n".join(lines) + "\n")
+    poweron.run(path)
+    data = read_wrdata(folder / "blocks.txt")
+    temperature = next(iter(data.values()))
+    if temperature.size != 30 or abs(temperature[0] + 40) > 1e-6 or abs(temperature[-1] - 105) > 1e-6:
+        raise MeasurementError(f"the block sweep has {temperature.size} points from {temperature[0]:g} to {temperature[-1]:g} C")
+    names = {name.lower(): values for name, values in data.items()}
+
+    def vector(name):
+        for key in (name, name.replace("i(", "").replace(")", "#branch")):
+            if key in names:
+                return names[key]
+        raise MeasurementError(f"blocks.txt has no {name}")
+
+    result = {"temperature": temperature, "vctat": vector("v(vctat0)"), "vctat_low_feed": vector("v(vctat1)"),
+              "iptat": vector("i(vsink0)"), "iptat_other": vector("i(vsink1)"),
+              "ibias": vector("i(vibamp0)"), "ibias_other": vector("i(vibamp1)")}
+    result["r2"], result["r1"] = [], []
+    for code in CODES:
+        pairs = [fit.divider(LADDER_TOP, tap, -current)
+                 for tap, current in zip(vector(f"v(sense{code})"), vector(f"i(vtop{code})"))]
+        result["r2"].append(np.array([pair[0] for pair in pairs]))
+        result["r1"].append(np.array([pair[1] for pair in pairs]))
+
+    # fail on a dead or stuck block
+    for name, low, high in (("vctat", 0.2, 0.6), ("vctat_low_feed", 0.2, 0.6), ("iptat", 1e-6, 20e-6),
+                            ("iptat_other", 1e-6, 20e-6), ("ibias", 1e-6, 50e-6), ("ibias_other", 1e-6, 50e-6)):
+        values = result[name]
+        if not np.all((values > low) & (values < high)):
+            raise MeasurementError(f"{name} leaves {low:g} to {high:g} in the block sweep: {values.min():g} to {values.max():g}")
+    print(f"blocks: VCTAT {result['vctat'][0]:.4f} to {result['vctat'][-1]:.4f} V, "
+          f"IPTAT {result['iptat'][0] * 1e6:.3f} to {result['iptat'][-1] * 1e6:.3f} uA, "
+          f"R2 at code {CODE} {result['r2'][CODE][0] / 1e3:.2f} to {result['r2'][CODE][-1] / 1e3:.2f} kohm", flush=True)
+    return result
+
+
+def held_terms(corner, folder):
+    """[(vdd, load, vout, sense, vctat, supply current)] of the whole IP at the corner's temperature.
+
+    One transient powers up at the highest supply and steps the supply and the
+    load as the trim benches do, reading each point at the end of its dwell.
+    """
+    vdd, temp = corner["vdd"], corner["temp"]
+    other = other_supply(vdd)
+    states = sorted([(vdd, HEAVY_LOAD), (vdd, 0.0), (other, HEAVY_LOAD)], key=lambda state: (-state[0], -state[1]))
+    supply, load = [(0.0, 0.0), (20e-6, states[0][0])], [(0.0, states[0][1])]
+    ends, start = [], rail.POWER_UP
+    for index, (level, current) in enumerate(states):
+        dwell = rail.DWELL
+        if index and level != states[index - 1][0]:
+            supply += [(start, states[index - 1][0]), (start + rail.SUPPLY_EDGE, level)]
+            dwell = rail.SUPPLY_DWELL
+        if index and current != states[index - 1][1]:
+            load += [(start, states[index - 1][1]), (start + rail.LOAD_EDGE, current)]
+        start += dwell
+        ends.append(start)
+    text = rail.circuit(f"dc {states[0][0]} {rail.pwl(supply)}", rail.pwl(load))
+
+    def deck(step):
+        lines = [f"* whole IP terms at {temp} C", text, ".control", "set num_threads=1",
+                 f"alterparam code = {CODE}", "reset", f"set temp = {temp}", f"tran {step:g} {ends[-1]:.9g}"]
+        for index, end in enumerate(ends):
+            at = f"at={end - 0.1e-6:.9g}"
+            lines += [f"meas tran vout_{index} find v(vout) {at}", f"meas tran early_{index} find v(vout) at={end - 5e-6:.9g}",
+                      f"meas tran sense_{index} find v({CORE}.sense) {at}", f"meas tran vctat_{index} find v({CORE}.vctat) {at}",
+                      f"meas tran supply_{index} find i(vsupply) {at}",
+                      f'echo "held {index} $&vout_{index} $&sense_{index} $&vctat_{index} $&supply_{index} $&early_{index}"']
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+    path = folder / "terms.sp"
+    log = poweron.run_stepped(path, deck, rail.HELD_STEPS)
+    found = {int(match[0]): [float(value) for value in match[1:]] for match in HELD.findall(log)}
+    if sorted(found) != list(range(len(states))):
+        raise MeasurementError(f"{path.name}: {len(states) - len(found)} of {len(states)} points gave no output")
+    points = []
+    for index, (level, current) in enumerate(states):
+        vout, sense, vctat, supply_current, early = found[index]
+        if abs(vout - early) > rail.SETTLED:
+            raise MeasurementError(f"{path.name}: the output still moves by {abs(vout - early) * 1e3:.3f} mV at point {index}")
+        if not 1.0 < vout < 1.4 or not 0.2 < vctat < 0.6:
+            raise MeasurementError(f"{path.name}: point {index} does not regulate (vout {vout:.4f} V, vctat {vctat:.4f} V)")
+        points.append((level, current, vout, sense, vctat, -supply_current))
+        print(f"  whole IP at {level:g} V, {current * 1e3:g} mA: vout {vout:.5f} V, "
+              f"amplifier input offset {(sense - vctat) * 1e3:+.3f} mV", flush=True)
+    return points
+
+
+def ripple_curve(corner, folder):
+    """(frequency, VOUT/VDD in dB) of the whole IP at 5 mA, from a seeded operating point."""
+    title, circuit, _ = split(poweron.with_core(inline(ROOT / "benches" / "psrr.sp"), rail.core))
+    body = "\n".join([f".include {poweron.environment('SIGNOFF_NETLIST')}", circuit,
+                      f".include {poweron.environment('SIGNOFF_HEADER')}"])
+    seed, powered_up = poweron.seed(body, folder, "ripple_poweron")
+    control = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+                         "let op_vout = v(vout)", "let op_iload = i(vload)", "let op_iset = v(current)",
+                         'echo "op_vout = $&op_vout"', 'echo "op_iload = $&op_iload"', 'echo "op_iset = $&op_iset"',
+                         "ac dec 10 10 10meg", "wrdata ripple.txt v(vout)", ".endc"])
+    path = folder / "ripple.sp"
+    path.write_text("\n".join([f"* {title}", body, f".include {seed}", control, ".end"]) + "\n")
+    vout, current = regulated(poweron.run(path), powered_up)
+    print(f"  ripple run: operating point {vout:.5f} V at {current * 1e3:.3f} mA", flush=True)
+    data = read_wrdata(folder / "ripple.txt", ["v(vout)"])
+    return data["frequency"].real, 20 * np.log10(np.abs(data["v(vout)"]))
+
+
+def parameters(corner, block, terms, ripple):
+    """The model's parameters at the corner, as {name: value}."""
+    temperature, vdd = block["temperature"], corner["vdd"]
+    other = other_supply(vdd)
+    values = {"vfeed": FEEDS[0], "vdd_ref": vdd, "cout": OUTPUT_CAP}
+
+    # CTAT generator and its feed
+    for order, c in enumerate(fit.polynomial(temperature, block["vctat"], CTAT_ORDER)):
+        values[f"vctat_{order}"] = c
+    values["feed_slope"] = float(np.mean((block["vctat"] - block["vctat_low_feed"]) / (FEEDS[0] - FEEDS[1])))
+
+    # PTAT source and its supply
+    for order, c in enumerate(fit.polynomial(temperature, block["iptat"], PTAT_ORDER)):
+        values[f"iptat_{order}"] = c
+    values["iptat_supply"] = float(np.mean((block["iptat_other"] / block["iptat"] - 1) / (other - vdd)))
+
+    # ladder at 27 C, and its drift from code 8's R2
+    for code in CODES:
+        values[f"r2_{code}"] = fit.polynomial(temperature, block["r2"][code], LADDER_ORDER)[0]
+        values[f"r1_{code}"] = fit.polynomial(temperature, block["r1"][code], LADDER_ORDER)[0]
+    drift = fit.polynomial(temperature, block["r2"][CODE], LADDER_ORDER)
+    values["ladder_1"], values["ladder_2"] = drift[1] / drift[0], drift[2] / drift[0]
+
+    # whole-IP terms: offset at no load, output resistance, line
+    by_state = {(level, load): rest for level, load, *rest in terms}
+    heavy, light, moved = by_state[(vdd, HEAVY_LOAD)], by_state[(vdd, 0.0)], by_state[(other, HEAVY_LOAD)]
+    values["offset"] = light[1] - light[2]
+    values["rout"] = -fit.slope([0.0, HEAVY_LOAD], [light[0], heavy[0]])
+    values["iq"] = light[3]
+    line = fit.slope([vdd, other], [heavy[0], moved[0]])
+    if values["rout"] <= 0:
+        raise MeasurementError(f"the output rises with load: rout {values['rout']:g} ohm")
+
+    # ripple poles, then the set point's own supply term
+    gain = 1 + values[f"r2_{CODE}"] / values[f"r1_{CODE}"]
+    feedback = gain * values["feed_slope"]
+    frequency, ripple_db = ripple
+    band = frequency <= RIPPLE_TO
+    fout, fpsrr, share, worst = fit.fit_ripple(frequency[band], ripple_db[band], values["rout"], line, OUTPUT_CAP, feedback)
+    values.update(fout=fout, fpsrr=fpsrr, ripple=share)
+    dt = corner["temp"] - fit.REFERENCE_TEMPERATURE
+    iptat = fit.evaluate([values[f"iptat_{order}"] for order in range(PTAT_ORDER + 1)], corner["temp"])
+    r2 = values[f"r2_{CODE}"] * (1 + values["ladder_1"] * dt + values["ladder_2"] * dt**2)
+    values["supply_slope"] = (fit.set_point_slope(values["rout"], fout, share, line, OUTPUT_CAP, feedback)
+                              - r2 * iptat * values["iptat_supply"])
+
+    print(f"fit: VCTAT {values['vctat_0']:.5f} V at 27 C, {values['vctat_1'] * 1e3:.4f} mV/C; IPTAT {values['iptat_0'] * 1e6:.4f} uA, "
+          f"{values['iptat_1'] * 1e9:.3f} nA/C; offset {values['offset'] * 1e3:+.3f} mV; rout {values['rout']:.4f} ohm; "
+          f"line {line * 1e3:.3f} mV/V", flush=True)
+    print(f"fit: output pole {fout / 1e6:.3f} MHz, PSRR pole {fpsrr / 1e3:.2f} kHz, ripple share {share:.3f}, "
+          f"worst ripple misfit {worst:.2f} dB up to {RIPPLE_TO / 1e3:g} kHz", flush=True)
+    return values
+
+
+def card_names():
+    return re.findall(r"\{rail_(\w+)\}", CARD.read_text())
+
+
+def write_parameters(values, path):
+    """The fitted set as .param lines for the model card, which must name exactly these."""
+    if sorted(card_names()) != sorted(values):
+        missing = set(card_names()) ^ set(values)
+        raise MeasurementError(f"the model card and the fit differ in {sorted(missing)}")
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise MeasurementError(f"fitted parameters not finite: {bad}")
+    lines = [f"* cuneo_rail model parameters, fitted at {rail.corner()['name']}"]
+    lines += [f".param rail_{name}={value:.9g}" for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_outputs(corner, parameter_file, folder, name):
+    """Vout of the compiled model at each temperature, code 8 and the trim load."""
+    if not OSDI.exists():
+        raise MeasurementError(f"{OSDI.relative_to(ROOT)} is missing; run make model")
+    fixture = poweron.with_core(inline(ROOT / "benches" / "fixture.spice"), rail.core)
+    fixture, count = re.subn(r"(?m)^(Xdut .*) cuneo_rail\s*$", r"\1 cuneo_rail_va", fixture)
+    if count != 1:
+        raise MeasurementError("the bench fixture has no single Xdut instance of cuneo_rail")
+    lines = [f"* model over temperature at {corner['name']}", fixture,
+             f".param vdd={corner['vdd']} dvdd={float(poweron.environment('SIGNOFF_DVDD'))}",
+             f".include {parameter_file}", f".include {CARD}", "",
+             "* supply, and the VCO load falling away below 0.3 V", f"Vsupply supply 0 {corner['vdd']}",
+             f"Vcurrent current 0 {rail.TRIM_LOAD}", f"Bload vout 0 i=v(current)*{rail.CLAMP}",
+             ".control", f"pre_osdi {OSDI}", "set num_threads=1", f"alterparam code = {CODE}", "reset"]
+    for index, temp in enumerate(TEMPERATURES):
+        lines += [f"set temp = {temp}", "op", f"let point = v(vout)", f'echo "model {index} $&point"']
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines + [".endc", ".end"]) + "\n")
+    found = {int(index): float(value) for index, value in MODEL_POINT.findall(poweron.run(path))}
+    if sorted(found) != list(range(len(TEMPERATURES))):
+        raise MeasurementError(f"{path.name}: {len(TEMPERATURES) - len(found)} of {len(TEMPERATURES)} temperatures gave no output")
+    return [found[index] for index in range(len(TEMPERATURES))]
+
+
+def main():
+    corner = rail.corner()
+    folder = Path(poweron.environment("SIGNOFF_DIR"))
+    print(f"model at {corner['name']}: {corner['vdd']} V, {corner['temp']} C, code {CODE}", flush=True)
+
+    # simulate the blocks and the whole-IP terms
+    block = blocks(corner, folder)
+    print(f"whole-IP terms at {corner['temp']} C", flush=True)
+    terms = held_terms(corner, folder)
+    ripple = ripple_curve(corner, folder)
+
+    # fit and write the parameters
+    values = parameters(corner, block, terms, ripple)
+    parameter_file = folder / f"cuneo_rail_{corner['name']}.params"
+    write_parameters(values, parameter_file)
+    print(f"parameters written to {parameter_file.name}", flush=True)
+
+    # compare the model with the transistors
+    model = model_outputs(corner, parameter_file, folder, "model")
+    print(f"transistors over temperature, code {CODE} at {rail.TRIM_LOAD * 1e3:g} mA", flush=True)
+    transistors = rail.settled(CODE, [(corner["vdd"], temp, rail.TRIM_LOAD) for temp in TEMPERATURES], "transistors")
+    for temp, ours, theirs in zip(TEMPERATURES, model, transistors):
+        print(f"  {temp:4d} C: model {ours:.5f} V, transistors {theirs:.5f} V, difference {(ours - theirs) * 1e3:+.3f} mV")
+    print(f"vout_error_mv = {fit.largest_difference(transistors, model) * 1e3:.4f}")
+
+
+rail.run(main)

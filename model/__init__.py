@@ -1,0 +1,1 @@
+"""Behavioural model of cuneo_rail and its parameter fit."""

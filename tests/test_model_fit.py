@@ -1,0 +1,98 @@
+"""Tests of the model's parameter fit."""
+
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from model import fit
+
+TEMPERATURES = np.arange(-40.0, 106.0, 5.0)
+
+
+def test_polynomial_recovers_a_cubic_about_27_c():
+    offset = TEMPERATURES - 27
+    value = 0.375 - 0.73e-3 * offset + 2e-7 * offset**2 - 3e-10 * offset**3
+    coefficients = fit.polynomial(TEMPERATURES, value, 3)
+    assert coefficients == pytest.approx([0.375, -0.73e-3, 2e-7, -3e-10], rel=1e-6)
+    assert fit.evaluate(coefficients, 27.0) == pytest.approx(0.375, rel=1e-12)
+    assert fit.evaluate(coefficients, 105.0) == pytest.approx(value[-1], rel=1e-12)
+
+
+@pytest.mark.parametrize("temperature, value, order", [
+    (TEMPERATURES, np.full(TEMPERATURES.size, np.nan), 2),
+    (TEMPERATURES, np.ones(TEMPERATURES.size - 1), 2),
+    (TEMPERATURES[:3], np.ones(3), 3),
+    (TEMPERATURES, ["a"] * TEMPERATURES.size, 1),
+])
+def test_polynomial_rejects_bad_input(temperature, value, order):
+    with pytest.raises(MeasurementError):
+        fit.polynomial(temperature, value, order)
+
+
+def test_slope_sign_and_size():
+    assert fit.slope([3.3, 3.5], [1.1950, 1.1957]) == pytest.approx(3.5e-3, rel=1e-9)
+    assert fit.slope([3.5, 3.3], [1.1957, 1.1950]) == pytest.approx(3.5e-3, rel=1e-9)
+    assert fit.slope([0.0, 5e-3], [1.1993, 1.1954]) == pytest.approx(-0.78, rel=1e-9)
+
+
+@pytest.mark.parametrize("x, y", [([1.0, 1.0], [0.0, 1.0]), ([1.0], [1.0]), ([1.0, 2.0], [0.0, np.inf])])
+def test_slope_rejects_bad_input(x, y):
+    with pytest.raises(MeasurementError):
+        fit.slope(x, y)
+
+
+def test_divider_tells_r2_from_r1():
+    r2, r1 = fit.divider(1.2, 0.4, 4e-6)
+    assert r2 == pytest.approx(200e3, rel=1e-12)
+    assert r1 == pytest.approx(100e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("top, tap, current", [(1.2, 0.4, 0.0), (1.2, 0.4, -4e-6), (1.2, 1.3, 4e-6),
+                                               (1.2, 0.0, 4e-6), (1.2, float("nan"), 4e-6), (1.2, "x", 4e-6)])
+def test_divider_rejects_a_dead_ladder(top, tap, current):
+    with pytest.raises(MeasurementError):
+        fit.divider(top, tap, current)
+
+
+def test_loop_gain_of_a_known_output():
+    # 1 MHz with 200 pF is 795.8 ohm open loop
+    assert fit.loop_gain(1.0, 1e6, 200e-12, 0.0) == pytest.approx(1 / (2 * np.pi * 1e6 * 200e-12) - 1, rel=1e-12)
+    assert fit.loop_gain(0.5, 1e6, 200e-12, 0.5) == pytest.approx(1 / (2 * np.pi * 1e6 * 200e-12) * 4 - 1, rel=1e-12)
+
+
+def test_ripple_response_holds_the_dc_line():
+    response = fit.ripple_response([1e-3], 0.77, 700e3, 70.0, 0.05, 3.35e-3, 200e-12, 0.12)
+    assert abs(response[0]) == pytest.approx(3.35e-3, rel=1e-6)
+
+
+def test_fit_ripple_recovers_its_own_curve():
+    frequency = np.logspace(1, np.log10(500e3), 50)
+    known = fit.ripple_response(frequency, 0.77, 700e3, 70.0, 0.05, 3.35e-3, 200e-12, 0.12)
+    fout, fpsrr, share, worst = fit.fit_ripple(frequency, 20 * np.log10(np.abs(known)), 0.77, 3.35e-3, 200e-12, 0.12)
+    assert fout == pytest.approx(700e3, rel=1e-3)
+    assert fpsrr == pytest.approx(70.0, rel=1e-3)
+    assert share == pytest.approx(0.05, rel=1e-3)
+    assert worst < 0.01
+
+
+@pytest.mark.parametrize("frequency, ripple_db, rout", [
+    ([10.0, 100.0, 1e3], [-52.0, float("nan"), -40.0], 0.77),
+    ([10.0, 100.0, 1e3], [-52.0, -50.0], 0.77),
+    ([10.0, 100.0, 1e3], [-52.0, -50.0, -40.0], 0.0),
+    ([1e3, 100.0, 10.0], [-52.0, -50.0, -40.0], 0.77),
+])
+def test_fit_ripple_rejects_bad_input(frequency, ripple_db, rout):
+    with pytest.raises(MeasurementError):
+        fit.fit_ripple(frequency, ripple_db, rout, 3.35e-3, 200e-12, 0.12)
+
+
+def test_largest_difference_in_either_direction():
+    transistors = [1.1968, 1.1967, 1.1971]
+    assert fit.largest_difference(transistors, [1.1970, 1.1967, 1.1962]) == pytest.approx(0.9e-3, rel=1e-9)
+    assert fit.largest_difference(transistors, [1.1950, 1.1967, 1.1972]) == pytest.approx(1.8e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("other", [[1.2, 1.2], [1.2, float("nan"), 1.2], [], ["garbled", 1.2, 1.2]])
+def test_largest_difference_rejects_bad_input(other):
+    with pytest.raises(MeasurementError):
+        fit.largest_difference([1.2, 1.2, 1.2], other)
