@@ -42,6 +42,14 @@ RIPPLE_TO = 500e3
 
 CORE = "xdut.xopen.xcore"
 HELD = re.compile(r"^held (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$", re.M)
+# terms left out one at a time, to show what each is worth
+TERMS = {
+    "amplifier offset": {"offset": 0.0},
+    "CTAT feed from the output": {"feed_slope": 0.0},
+    "ladder drift": {"ladder_1": 0.0, "ladder_2": 0.0},
+    "cubic terms of VCTAT and IPTAT": {"vctat_3": 0.0, "iptat_3": 0.0},
+}
+
 MODEL_POINT = re.compile(r"^model (\d+) (\S+)$", re.M)
 
 
@@ -125,7 +133,8 @@ def held_terms(corner, folder):
     """
     vdd, temp = corner["vdd"], corner["temp"]
     other = other_supply(vdd)
-    states = sorted([(vdd, HEAVY_LOAD), (vdd, 0.0), (other, HEAVY_LOAD)], key=lambda state: (-state[0], -state[1]))
+    states = [(vdd, 0.0), (vdd, rail.TRIM_LOAD), (vdd, HEAVY_LOAD), (other, rail.TRIM_LOAD)]
+    states.sort(key=lambda state: (-state[0], -state[1]))
     supply, load = [(0.0, 0.0), (20e-6, states[0][0])], [(0.0, states[0][1])]
     ends, start = [], rail.POWER_UP
     for index, (level, current) in enumerate(states):
@@ -209,22 +218,31 @@ def parameters(corner, block, terms, ripple):
     drift = fit.polynomial(temperature, block["r2"][CODE], LADDER_ORDER)
     values["ladder_1"], values["ladder_2"] = drift[1] / drift[0], drift[2] / drift[0]
 
-    # whole-IP terms: offset at no load, output resistance, line
+    # Whole-IP terms. The output falls faster from 0 to 2.5 mA than from 2.5 to
+    # 5 mA, so the offset and rout are the straight line through the trim load
+    # and 5 mA, and the offset is taken where that line meets no load.
     by_state = {(level, load): rest for level, load, *rest in terms}
-    heavy, light, moved = by_state[(vdd, HEAVY_LOAD)], by_state[(vdd, 0.0)], by_state[(other, HEAVY_LOAD)]
-    values["offset"] = light[1] - light[2]
-    values["rout"] = -fit.slope([0.0, HEAVY_LOAD], [light[0], heavy[0]])
+    light, trim, heavy = (by_state[(vdd, load)] for load in (0.0, rail.TRIM_LOAD, HEAVY_LOAD))
+    moved = by_state[(other, rail.TRIM_LOAD)]
+    offsets = [point[1] - point[2] for point in (trim, heavy)]
+    values["offset"] = offsets[0] - rail.TRIM_LOAD * fit.slope([rail.TRIM_LOAD, HEAVY_LOAD], offsets)
+    values["rout"] = -fit.slope([rail.TRIM_LOAD, HEAVY_LOAD], [trim[0], heavy[0]])
     values["iq"] = light[3]
-    line = fit.slope([vdd, other], [heavy[0], moved[0]])
+    line = fit.slope([vdd, other], [trim[0], moved[0]])
     if values["rout"] <= 0:
         raise MeasurementError(f"the output rises with load: rout {values['rout']:g} ohm")
+    print(f"  at no load the whole IP lies {(light[0] - trim[0] - values['rout'] * rail.TRIM_LOAD) * 1e3:+.3f} mV "
+          f"from the line through {rail.TRIM_LOAD * 1e3:g} and {HEAVY_LOAD * 1e3:g} mA", flush=True)
 
-    # ripple poles, then the set point's own supply term
+    # Fit the poles to the ripple curve with its own level at the lowest
+    # frequency, which is at 5 mA and small-signal, and then give the set point
+    # the supply term that makes the DC slope the line of the two supplies.
     gain = 1 + values[f"r2_{CODE}"] / values[f"r1_{CODE}"]
     feedback = gain * values["feed_slope"]
     frequency, ripple_db = ripple
     band = frequency <= RIPPLE_TO
-    fout, fpsrr, share, worst = fit.fit_ripple(frequency[band], ripple_db[band], values["rout"], line, OUTPUT_CAP, feedback)
+    floor = 10 ** (ripple_db[0] / 20)
+    fout, fpsrr, share, worst = fit.fit_ripple(frequency[band], ripple_db[band], values["rout"], floor, OUTPUT_CAP, feedback)
     values.update(fout=fout, fpsrr=fpsrr, ripple=share)
     dt = corner["temp"] - fit.REFERENCE_TEMPERATURE
     iptat = fit.evaluate([values[f"iptat_{order}"] for order in range(PTAT_ORDER + 1)], corner["temp"])
@@ -232,11 +250,20 @@ def parameters(corner, block, terms, ripple):
     values["supply_slope"] = (fit.set_point_slope(values["rout"], fout, share, line, OUTPUT_CAP, feedback)
                               - r2 * iptat * values["iptat_supply"])
 
+    # check the blocks against the whole IP at the corner, where both ran
+    vctat = (fit.evaluate([values[f"vctat_{order}"] for order in range(CTAT_ORDER + 1)], corner["temp"])
+             + values["feed_slope"] * (trim[0] - FEEDS[0]))
+    inferred = (trim[0] - gain * trim[1]) / r2
+    print(f"blocks against the whole IP at {corner['temp']:g} C and {rail.TRIM_LOAD * 1e3:g} mA: VCTAT {(vctat - trim[2]) * 1e3:+.3f} mV "
+          f"({gain * (vctat - trim[2]) * 1e3:+.3f} mV at the output), IPTAT {(iptat - inferred) * 1e9:+.2f} nA "
+          f"({r2 * (iptat - inferred) * 1e3:+.3f} mV at the output)", flush=True)
     print(f"fit: VCTAT {values['vctat_0']:.5f} V at 27 C, {values['vctat_1'] * 1e3:.4f} mV/C; IPTAT {values['iptat_0'] * 1e6:.4f} uA, "
           f"{values['iptat_1'] * 1e9:.3f} nA/C; offset {values['offset'] * 1e3:+.3f} mV; rout {values['rout']:.4f} ohm; "
           f"line {line * 1e3:.3f} mV/V", flush=True)
-    print(f"fit: output pole {fout / 1e6:.3f} MHz, PSRR pole {fpsrr / 1e3:.2f} kHz, ripple share {share:.3f}, "
-          f"worst ripple misfit {worst:.2f} dB up to {RIPPLE_TO / 1e3:g} kHz", flush=True)
+    print(f"fit: output pole {fout / 1e3:.1f} kHz, PSRR pole {fpsrr:.1f} Hz, ripple share {share:.4f}, "
+          f"worst ripple misfit {worst:.2f} dB from {frequency[0]:g} Hz to {RIPPLE_TO / 1e3:g} kHz "
+          f"(ripple {ripple_db[0]:.2f} dB at {frequency[0]:g} Hz, the two supplies' line {20 * np.log10(abs(line)):.2f} dB)",
+          flush=True)
     return values
 
 
@@ -304,7 +331,17 @@ def main():
     transistors = rail.settled(CODE, [(corner["vdd"], temp, rail.TRIM_LOAD) for temp in TEMPERATURES], "transistors")
     for temp, ours, theirs in zip(TEMPERATURES, model, transistors):
         print(f"  {temp:4d} C: model {ours:.5f} V, transistors {theirs:.5f} V, difference {(ours - theirs) * 1e3:+.3f} mV")
-    print(f"vout_error_mv = {fit.largest_difference(transistors, model) * 1e3:.4f}")
+    error = fit.largest_difference(transistors, model)
+
+    # leave out each term in turn
+    print(f"terms, by the largest change of the model's output over temperature:", flush=True)
+    print(f"  output resistance: {values['rout'] * rail.TRIM_LOAD * 1e3:.3f} mV at {rail.TRIM_LOAD * 1e3:g} mA")
+    for term, changes in TERMS.items():
+        name = "without_" + "_".join(sorted(changes))
+        write_parameters({**values, **changes}, folder / f"{name}.params")
+        changed = model_outputs(corner, folder / f"{name}.params", folder, name)
+        print(f"  {term}: {fit.largest_difference(model, changed) * 1e3:.3f} mV", flush=True)
+    print(f"vout_error_mv = {error * 1e3:.4f}")
 
 
 rail.run(main)

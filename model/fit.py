@@ -70,8 +70,12 @@ def set_point_slope(rout, fout, ripple, line, cout, feedback):
     return line * (1 - feedback) - ripple / (1 + loop_gain(rout, fout, cout, feedback))
 
 
-def fit_ripple(frequency, ripple_db, rout, line, cout, feedback, guess=(5e6, 20e3, 1.0)):
-    """(fout, fpsrr, ripple) that fit the model's VOUT/VDD to a measured curve in dB."""
+def fit_ripple(frequency, ripple_db, rout, line, cout, feedback):
+    """(fout, fpsrr, ripple, worst misfit in dB) that fit the model's VOUT/VDD to a curve in dB.
+
+    Several starting points are tried, because a start far from the loop's
+    pole leaves the search on a flat plateau.
+    """
     frequency, ripple_db = waveform(frequency, ripple_db, "frequency", "ripple")
     rout = finite_number(rout, "rout")
     if rout <= 0 or frequency[0] <= 0:
@@ -84,13 +88,18 @@ def fit_ripple(frequency, ripple_db, rout, line, cout, feedback, guess=(5e6, 20e
 
     # Only an open-loop output resistance above the closed-loop one gives a loop.
     highest_fout = 1.0 / (2 * np.pi * cout * rout * (1 - feedback))
-    start = np.log([min(guess[0], 0.5 * highest_fout), guess[1], guess[2]])
     bounds = (np.log([1e3, 1.0, 1e-3]), np.log([0.99 * highest_fout, 1e9, 10.0]))
-    result = least_squares(error, start, bounds=bounds)
-    if not result.success:
-        raise MeasurementError(f"the ripple fit did not converge: {result.message}")
-    fout, fpsrr, ripple = (float(value) for value in np.exp(result.x))
-    return fout, fpsrr, ripple, float(np.max(np.abs(result.fun)))
+    best = None
+    for fout in (1e5, 1e6, 1e7):
+        for fpsrr in (1e1, 1e2, 1e3, 1e4):
+            start = np.log([min(fout, 0.5 * highest_fout), fpsrr, 0.1])
+            result = least_squares(error, start, bounds=bounds)
+            if result.success and (best is None or result.cost < best.cost):
+                best = result
+    if best is None:
+        raise MeasurementError("the ripple fit did not converge from any start")
+    fout, fpsrr, ripple = (float(value) for value in np.exp(best.x))
+    return fout, fpsrr, ripple, float(np.max(np.abs(best.fun)))
 
 
 def largest_difference(reference, other):
