@@ -40,8 +40,7 @@ LADDER_ORDER = 2
 # own gain from VDD takes over, which the model's single loop does not have.
 RIPPLE_TO = 500e3
 
-CORE = "xdut.xopen.xcore"
-HELD = re.compile(r"^held (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$", re.M)
+HELD = re.compile(r"^held (\d+) (\S+) (\S+) (\S+)$", re.M)
 # terms left out one at a time, to show what each is worth
 TERMS = {
     "amplifier offset": {"offset": 0.0},
@@ -126,7 +125,7 @@ def blocks(corner, folder):
 
 
 def held_terms(corner, folder):
-    """[(vdd, load, vout, sense, vctat, supply current)] of the whole IP at the corner's temperature.
+    """[(vdd, load, vout, supply current)] of the whole IP at the corner's temperature.
 
     One transient powers up at the highest supply and steps the supply and the
     load as the trim benches do, reading each point at the end of its dwell.
@@ -154,9 +153,8 @@ def held_terms(corner, folder):
         for index, end in enumerate(ends):
             at = f"at={end - 0.1e-6:.9g}"
             lines += [f"meas tran vout_{index} find v(vout) {at}", f"meas tran early_{index} find v(vout) at={end - 5e-6:.9g}",
-                      f"meas tran sense_{index} find v({CORE}.sense) {at}", f"meas tran vctat_{index} find v({CORE}.vctat) {at}",
                       f"meas tran supply_{index} find i(vsupply) {at}",
-                      f'echo "held {index} $&vout_{index} $&sense_{index} $&vctat_{index} $&supply_{index} $&early_{index}"']
+                      f'echo "held {index} $&vout_{index} $&supply_{index} $&early_{index}"']
         return "\n".join(lines + [".endc", ".end"]) + "\n"
 
     path = folder / "terms.sp"
@@ -166,14 +164,14 @@ def held_terms(corner, folder):
         raise MeasurementError(f"{path.name}: {len(states) - len(found)} of {len(states)} points gave no output")
     points = []
     for index, (level, current) in enumerate(states):
-        vout, sense, vctat, supply_current, early = found[index]
+        vout, supply_current, early = found[index]
         if abs(vout - early) > rail.SETTLED:
             raise MeasurementError(f"{path.name}: the output still moves by {abs(vout - early) * 1e3:.3f} mV at point {index}")
-        if not 1.0 < vout < 1.4 or not 0.2 < vctat < 0.6:
-            raise MeasurementError(f"{path.name}: point {index} does not regulate (vout {vout:.4f} V, vctat {vctat:.4f} V)")
-        points.append((level, current, vout, sense, vctat, -supply_current))
+        if not 1.0 < vout < 1.4:
+            raise MeasurementError(f"{path.name}: point {index} does not regulate (vout {vout:.4f} V)")
+        points.append((level, current, vout, -supply_current))
         print(f"  whole IP at {level:g} V, {current * 1e3:g} mA: vout {vout:.5f} V, "
-              f"amplifier input offset {(sense - vctat) * 1e3:+.3f} mV", flush=True)
+              f"supply current {-supply_current * 1e3:.4f} mA", flush=True)
     return points
 
 
@@ -215,19 +213,28 @@ def parameters(corner, block, terms, ripple):
     for code in CODES:
         values[f"r2_{code}"] = fit.polynomial(temperature, block["r2"][code], LADDER_ORDER)[0]
         values[f"r1_{code}"] = fit.polynomial(temperature, block["r1"][code], LADDER_ORDER)[0]
-    drift = fit.polynomial(temperature, block["r2"][CODE], LADDER_ORDER)
-    values["ladder_1"], values["ladder_2"] = drift[1] / drift[0], drift[2] / drift[0]
+    ladder = fit.polynomial(temperature, block["r2"][CODE], LADDER_ORDER)
+    values["ladder_1"], values["ladder_2"] = ladder[1] / ladder[0], ladder[2] / ladder[0]
 
-    # Whole-IP terms. The output falls faster from 0 to 2.5 mA than from 2.5 to
-    # 5 mA, so the offset and rout are the straight line through the trim load
-    # and 5 mA, and the offset is taken where that line meets no load.
+    # Whole-IP terms. The offset is what the block equation misses of the
+    # whole IP's output at the corner's temperature, referred to the
+    # amplifier's input. The output falls faster from 0 to 2.5 mA than from 2.5
+    # to 5 mA, so the offset and rout come from the straight line through the
+    # trim load and 5 mA, with the offset taken where that line meets no load.
     by_state = {(level, load): rest for level, load, *rest in terms}
     light, trim, heavy = (by_state[(vdd, load)] for load in (0.0, rail.TRIM_LOAD, HEAVY_LOAD))
     moved = by_state[(other, rail.TRIM_LOAD)]
-    offsets = [point[1] - point[2] for point in (trim, heavy)]
+    dt = corner["temp"] - fit.REFERENCE_TEMPERATURE
+    drift = 1 + values["ladder_1"] * dt + values["ladder_2"] * dt**2
+    gain = 1 + values[f"r2_{CODE}"] / values[f"r1_{CODE}"]
+    r2_iptat = values[f"r2_{CODE}"] * drift * fit.evaluate([values[f"iptat_{order}"] for order in range(PTAT_ORDER + 1)],
+                                                           corner["temp"])
+    vctat = fit.evaluate([values[f"vctat_{order}"] for order in range(CTAT_ORDER + 1)], corner["temp"])
+    offsets = [fit.implied_offset(point[0], gain, vctat + values["feed_slope"] * (point[0] - FEEDS[0]), r2_iptat)
+               for point in (trim, heavy)]
     values["offset"] = offsets[0] - rail.TRIM_LOAD * fit.slope([rail.TRIM_LOAD, HEAVY_LOAD], offsets)
     values["rout"] = -fit.slope([rail.TRIM_LOAD, HEAVY_LOAD], [trim[0], heavy[0]])
-    values["iq"] = light[3]
+    values["iq"] = light[1]
     line = fit.slope([vdd, other], [trim[0], moved[0]])
     if values["rout"] <= 0:
         raise MeasurementError(f"the output rises with load: rout {values['rout']:g} ohm")
@@ -237,26 +244,15 @@ def parameters(corner, block, terms, ripple):
     # Fit the poles to the ripple curve with its own level at the lowest
     # frequency, which is at 5 mA and small-signal, and then give the set point
     # the supply term that makes the DC slope the line of the two supplies.
-    gain = 1 + values[f"r2_{CODE}"] / values[f"r1_{CODE}"]
     feedback = gain * values["feed_slope"]
     frequency, ripple_db = ripple
     band = frequency <= RIPPLE_TO
     floor = 10 ** (ripple_db[0] / 20)
     fout, fpsrr, share, worst = fit.fit_ripple(frequency[band], ripple_db[band], values["rout"], floor, OUTPUT_CAP, feedback)
     values.update(fout=fout, fpsrr=fpsrr, ripple=share)
-    dt = corner["temp"] - fit.REFERENCE_TEMPERATURE
-    iptat = fit.evaluate([values[f"iptat_{order}"] for order in range(PTAT_ORDER + 1)], corner["temp"])
-    r2 = values[f"r2_{CODE}"] * (1 + values["ladder_1"] * dt + values["ladder_2"] * dt**2)
     values["supply_slope"] = (fit.set_point_slope(values["rout"], fout, share, line, OUTPUT_CAP, feedback)
-                              - r2 * iptat * values["iptat_supply"])
+                              - r2_iptat * values["iptat_supply"])
 
-    # check the blocks against the whole IP at the corner, where both ran
-    vctat = (fit.evaluate([values[f"vctat_{order}"] for order in range(CTAT_ORDER + 1)], corner["temp"])
-             + values["feed_slope"] * (trim[0] - FEEDS[0]))
-    inferred = (trim[0] - gain * trim[1]) / r2
-    print(f"blocks against the whole IP at {corner['temp']:g} C and {rail.TRIM_LOAD * 1e3:g} mA: VCTAT {(vctat - trim[2]) * 1e3:+.3f} mV "
-          f"({gain * (vctat - trim[2]) * 1e3:+.3f} mV at the output), IPTAT {(iptat - inferred) * 1e9:+.2f} nA "
-          f"({r2 * (iptat - inferred) * 1e3:+.3f} mV at the output)", flush=True)
     print(f"fit: VCTAT {values['vctat_0']:.5f} V at 27 C, {values['vctat_1'] * 1e3:.4f} mV/C; IPTAT {values['iptat_0'] * 1e6:.4f} uA, "
           f"{values['iptat_1'] * 1e9:.3f} nA/C; offset {values['offset'] * 1e3:+.3f} mV; rout {values['rout']:.4f} ohm; "
           f"line {line * 1e3:.3f} mV/V", flush=True)

@@ -44,6 +44,15 @@ def divider(top, tap, current):
     return (top - tap) / current, tap / current
 
 
+def implied_offset(vout, gain, vctat, r2_iptat):
+    """Amplifier input offset that makes (1 + R2/R1)(VCTAT + offset) + R2 IPTAT equal vout."""
+    vout, gain, vctat, r2_iptat = (finite_number(value, name) for value, name in
+                                   ((vout, "vout"), (gain, "gain"), (vctat, "VCTAT"), (r2_iptat, "R2 IPTAT")))
+    if gain < 1:
+        raise MeasurementError(f"1 + R2/R1 must be at least 1, got {gain:g}")
+    return (vout - r2_iptat) / gain - vctat
+
+
 def loop_gain(rout, fout, cout, feedback):
     """DC loop gain from the closed-loop output resistance and the open-loop output pole."""
     open_loop = 1.0 / (2 * np.pi * fout * cout)

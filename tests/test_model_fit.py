@@ -54,6 +54,19 @@ def test_divider_rejects_a_dead_ladder(top, tap, current):
         fit.divider(top, tap, current)
 
 
+def test_implied_offset_sign_and_scale():
+    # 2 (0.375 + offset) + 0.45 = 1.199 gives an offset of -0.5 mV
+    assert fit.implied_offset(1.199, 2.0, 0.375, 0.45) == pytest.approx(-0.5e-3, abs=1e-12)
+    assert fit.implied_offset(1.201, 2.0, 0.375, 0.45) == pytest.approx(+0.5e-3, abs=1e-12)
+    assert fit.implied_offset(1.201, 4.0, 0.1875, 0.45) == pytest.approx(0.25e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [(1.2, 0.5, 0.375, 0.45), (float("nan"), 2.0, 0.375, 0.45), (1.2, 2.0, None, 0.45)])
+def test_implied_offset_rejects_bad_input(arguments):
+    with pytest.raises(MeasurementError):
+        fit.implied_offset(*arguments)
+
+
 def test_loop_gain_of_a_known_output():
     # 1 MHz with 200 pF is 795.8 ohm open loop
     assert fit.loop_gain(1.0, 1e6, 200e-12, 0.0) == pytest.approx(1 / (2 * np.pi * 1e6 * 200e-12) - 1, rel=1e-12)
