@@ -36,9 +36,7 @@ CTAT_ORDER = 3
 PTAT_ORDER = 3
 LADDER_ORDER = 2
 
-# The ripple fit stops below the notch near 1 MHz, where the pass device's
-# own gain from VDD takes over, which the model's single loop does not have.
-RIPPLE_TO = 500e3
+PSRR_AT = 100e3
 
 HELD = re.compile(r"^held (\d+) (\S+) (\S+) (\S+)$", re.M)
 # terms left out one at a time, to show what each is worth
@@ -176,21 +174,30 @@ def held_terms(corner, folder):
 
 
 def ripple_curve(corner, folder):
-    """(frequency, VOUT/VDD in dB) of the whole IP at 5 mA, from a seeded operating point."""
+    """(frequency, VOUT/VDD, output impedance) of the whole IP at 5 mA, complex, from a seeded operating point.
+
+    One AC run of the psrr bench's deck: the supply ripple first, then a
+    current into VOUT with the supply's AC source off.
+    """
     title, circuit, _ = split(poweron.with_core(inline(ROOT / "benches" / "psrr.sp"), rail.core))
-    body = "\n".join([f".include {poweron.environment('SIGNOFF_NETLIST')}", circuit,
+    body = "\n".join([f".include {poweron.environment('SIGNOFF_NETLIST')}", circuit, "Iprobe 0 vout dc 0 ac 0",
                       f".include {poweron.environment('SIGNOFF_HEADER')}"])
     seed, powered_up = poweron.seed(body, folder, "ripple_poweron")
     control = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
                          "let op_vout = v(vout)", "let op_iload = i(vload)", "let op_iset = v(current)",
                          'echo "op_vout = $&op_vout"', 'echo "op_iload = $&op_iload"', 'echo "op_iset = $&op_iset"',
-                         "ac dec 10 10 10meg", "wrdata ripple.txt v(vout)", ".endc"])
+                         "ac dec 10 10 10meg", "wrdata ripple.txt v(vout)",
+                         "alter @vsupply[acmag] = 0", "alter @iprobe[acmag] = 1",
+                         "ac dec 10 10 10meg", "wrdata impedance.txt v(vout)", ".endc"])
     path = folder / "ripple.sp"
     path.write_text("\n".join([f"* {title}", body, f".include {seed}", control, ".end"]) + "\n")
     vout, current = regulated(poweron.run(path), powered_up)
     print(f"  ripple run: operating point {vout:.5f} V at {current * 1e3:.3f} mA", flush=True)
-    data = read_wrdata(folder / "ripple.txt", ["v(vout)"])
-    return data["frequency"].real, 20 * np.log10(np.abs(data["v(vout)"]))
+    ripple = read_wrdata(folder / "ripple.txt", ["v(vout)"])
+    impedance = read_wrdata(folder / "impedance.txt", ["v(vout)"])
+    if not np.array_equal(ripple["frequency"], impedance["frequency"]):
+        raise MeasurementError("the ripple and impedance sweeps have different frequencies")
+    return ripple["frequency"].real, ripple["v(vout)"], impedance["v(vout)"]
 
 
 def parameters(corner, block, terms, ripple):
@@ -241,25 +248,36 @@ def parameters(corner, block, terms, ripple):
     print(f"  at no load the whole IP lies {(light[0] - trim[0] - values['rout'] * rail.TRIM_LOAD) * 1e3:+.3f} mV "
           f"from the line through {rail.TRIM_LOAD * 1e3:g} and {HEAVY_LOAD * 1e3:g} mA", flush=True)
 
-    # Fit the poles to the ripple curve with its own level at the lowest
-    # frequency, which is at 5 mA and small-signal, and then give the set point
-    # the supply term that makes the DC slope the line of the two supplies.
+    # Fit the loop to the output impedance and then the supply terms to the
+    # ripple, each at the curve's own level at the lowest frequency, which is
+    # at 5 mA and small-signal. The set point's DC supply term then makes the
+    # model's DC slope the line of the two supplies.
     feedback = gain * values["feed_slope"]
-    frequency, ripple_db = ripple
-    band = frequency <= RIPPLE_TO
-    floor = 10 ** (ripple_db[0] / 20)
-    fout, fpsrr, share, worst = fit.fit_ripple(frequency[band], ripple_db[band], values["rout"], floor, OUTPUT_CAP, feedback)
-    values.update(fout=fout, fpsrr=fpsrr, ripple=share)
-    values["supply_slope"] = (fit.set_point_slope(values["rout"], fout, share, line, OUTPUT_CAP, feedback)
+    frequency, ripple_curve, impedance = ripple
+    ropen, fout, impedance_misfit = fit.fit_impedance(frequency, impedance, OUTPUT_CAP, feedback)
+    share, fpsrr, feedthrough, ripple_misfit = fit.fit_ripple(frequency, ripple_curve, abs(impedance[0]), ropen, fout,
+                                                              OUTPUT_CAP, feedback)
+    values.update(ropen=ropen, fout=fout, ripple=share, fpsrr=fpsrr, feedthrough=feedthrough)
+    values["supply_slope"] = (fit.set_point_slope(line, values["rout"], ropen, feedthrough, feedback)
                               - r2_iptat * values["iptat_supply"])
+    if fit.loop_gain(values["rout"], ropen, feedback) <= 0:
+        raise MeasurementError(f"rout {values['rout']:g} ohm leaves the model no loop gain with ropen {ropen:g} ohm")
 
+    # compare at the PSRR row's frequency
+    set_point = fit.set_point_slope(abs(ripple_curve[0]), abs(impedance[0]), ropen, feedthrough, feedback)
+    model_ripple = fit.ripple_response([PSRR_AT], abs(impedance[0]), ropen, fout, OUTPUT_CAP, feedback, set_point,
+                                       share, fpsrr, feedthrough)[0]
+    at = np.argmin(np.abs(frequency - PSRR_AT))
     print(f"fit: VCTAT {values['vctat_0']:.5f} V at 27 C, {values['vctat_1'] * 1e3:.4f} mV/C; IPTAT {values['iptat_0'] * 1e6:.4f} uA, "
           f"{values['iptat_1'] * 1e9:.3f} nA/C; offset {values['offset'] * 1e3:+.3f} mV; rout {values['rout']:.4f} ohm; "
           f"line {line * 1e3:.3f} mV/V", flush=True)
-    print(f"fit: output pole {fout / 1e3:.1f} kHz, PSRR pole {fpsrr:.1f} Hz, ripple share {share:.4f}, "
-          f"worst ripple misfit {worst:.2f} dB from {frequency[0]:g} Hz to {RIPPLE_TO / 1e3:g} kHz "
-          f"(ripple {ripple_db[0]:.2f} dB at {frequency[0]:g} Hz, the two supplies' line {20 * np.log10(abs(line)):.2f} dB)",
-          flush=True)
+    print(f"fit: loop pole {fout / 1e3:.2f} kHz, open-loop output {ropen:.2f} ohm, PSRR pole {fpsrr / 1e3:.2f} kHz, "
+          f"ripple share {share:.4f}, feedthrough {feedthrough:.3f}", flush=True)
+    print(f"fit: worst misfit from {frequency[0]:g} Hz to {frequency[-1] / 1e6:g} MHz {impedance_misfit:.2f} dB in the "
+          f"output impedance and {ripple_misfit:.2f} dB in the ripple; PSRR at {PSRR_AT / 1e3:g} kHz "
+          f"{-20 * np.log10(abs(model_ripple)):.2f} dB in the model against {-20 * np.log10(abs(ripple_curve[at])):.2f} dB "
+          f"at {frequency[at] / 1e3:g} kHz; the two supplies' line {20 * np.log10(abs(line)):.2f} dB against "
+          f"{20 * np.log10(abs(ripple_curve[0])):.2f} dB at {frequency[0]:g} Hz", flush=True)
     return values
 
 

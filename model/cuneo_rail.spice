@@ -15,8 +15,8 @@
 + r1_8={rail_r1_8} r1_9={rail_r1_9} r1_10={rail_r1_10} r1_11={rail_r1_11}
 + r1_12={rail_r1_12} r1_13={rail_r1_13} r1_14={rail_r1_14} r1_15={rail_r1_15}
 + ladder_1={rail_ladder_1} ladder_2={rail_ladder_2} offset={rail_offset} rout={rail_rout}
-+ supply_slope={rail_supply_slope} ripple={rail_ripple} fout={rail_fout} fpsrr={rail_fpsrr}
-+ cout={rail_cout} iq={rail_iq}
++ ropen={rail_ropen} fout={rail_fout} supply_slope={rail_supply_slope} ripple={rail_ripple}
++ fpsrr={rail_fpsrr} feedthrough={rail_feedthrough} cout={rail_cout} iq={rail_iq}
 + )
 
 * the IP's pins

@@ -6,7 +6,7 @@
 module cuneo_rail_model(vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rst_n);
     inout vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rst_n;
     electrical vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rst_n;
-    electrical drive, loop;
+    electrical drive, loop, lag;
 
     // CTAT generator: VCTAT(T) at feed vfeed, and its change with the feed
     parameter real vctat_0 = 0.375;
@@ -63,12 +63,14 @@ module cuneo_rail_model(vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rs
     // error amplifier offset at no load, referred to its input
     parameter real offset = 0.0;
 
-    // regulation: output resistance, supply term, loop and output poles
+    // regulation: output resistance, loop pole, supply terms and PSRR pole
     parameter real rout = 0.5 from (0:inf);
+    parameter real ropen = 70.0 from (0:inf);
+    parameter real fout = 50.0e3 from (0:inf);
     parameter real supply_slope = 0.0;
-    parameter real ripple = 1.0;
-    parameter real fout = 10.0e6 from (0:inf);
-    parameter real fpsrr = 15.0e3 from (0:inf);
+    parameter real ripple = 0.03;
+    parameter real fpsrr = 75.0e3 from (0:inf);
+    parameter real feedthrough = 0.4;
     parameter real cout = 200.0e-12 from (0:inf);
     parameter real iq = 95.0e-6 from [0:inf);
 
@@ -77,7 +79,7 @@ module cuneo_rail_model(vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rs
     parameter real dvdd_on = 0.5 from (0:inf);
 
     real dt, bit0, bit1, bit2, bit3, run, r2, r1, drift, gain, vctat, iptat, vset;
-    real ro_open, loop_gain, supply;
+    real loop_gain, supply;
 
     // weight of one code from the four smoothed bits
     analog function real weight;
@@ -128,20 +130,24 @@ module cuneo_rail_model(vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rs
         iptat = (iptat_0 + iptat_1 * dt + iptat_2 * dt * dt + iptat_3 * dt * dt * dt) * (1.0 + iptat_supply * supply);
         vset = gain * (vctat + offset) + r2 * drift * iptat + supply_slope * supply;
 
-        // The loop's DC gain follows from the open-loop output resistance of
-        // the output pole and the closed-loop rout. The CTAT feed from the
-        // output is a second, positive feedback, which the gain makes up for.
-        ro_open = 1.0 / (`M_TWO_PI * fout * cout);
-        loop_gain = ro_open / (rout * (1.0 - gain * feed_slope)) - 1.0;
+        // supply ripple into the set point above the PSRR pole
+        I(lag, vss) <+ V(lag, vss) - supply;
+        I(lag, vss) <+ ddt(V(lag, vss)) / (`M_TWO_PI * fpsrr);
+        vset = vset + ripple * (supply - V(lag, vss));
 
-        // loop amplifier with its dominant pole
+        // The loop's DC gain follows from the open- and closed-loop output
+        // resistances. The CTAT feed from the output is a second, positive
+        // feedback, which the gain makes up for.
+        loop_gain = ropen / (rout * (1.0 - gain * feed_slope)) - 1.0;
+
+        // loop amplifier with its pole
         I(loop, vss) <+ V(loop, vss) - loop_gain * (vset - V(vout, vss));
-        I(loop, vss) <+ ddt(V(loop, vss)) / (`M_TWO_PI * fpsrr);
+        I(loop, vss) <+ ddt(V(loop, vss)) / (`M_TWO_PI * fout);
 
-        // pass device, supply ripple and the output capacitor
-        V(drive, vss) <+ vset + V(loop, vss) + ripple * supply;
-        I(drive, vout) <+ V(drive, vout) / ro_open;
+        // pass device, supply feedthrough and the output capacitor
+        V(drive, vss) <+ vset + V(loop, vss) + feedthrough * supply;
+        I(drive, vout) <+ V(drive, vout) / ropen;
         I(vout, vss) <+ cout * ddt(V(vout, vss));
-        I(vdd, vss) <+ iq + V(drive, vout) / ro_open;
+        I(vdd, vss) <+ iq + V(drive, vout) / ropen;
     end
 endmodule

@@ -53,62 +53,94 @@ def implied_offset(vout, gain, vctat, r2_iptat):
     return (vout - r2_iptat) / gain - vctat
 
 
-def loop_gain(rout, fout, cout, feedback):
-    """DC loop gain from the closed-loop output resistance and the open-loop output pole."""
-    open_loop = 1.0 / (2 * np.pi * fout * cout)
-    return open_loop / (rout * (1.0 - feedback)) - 1.0
+def loop_gain(rout, ropen, feedback):
+    """DC loop gain from the closed- and open-loop output resistances.
+
+    feedback is the CTAT feed's positive loop, (1 + R2/R1) times its slope.
+    """
+    return ropen / (rout * (1.0 - feedback)) - 1.0
 
 
-def ripple_response(frequency, rout, fout, fpsrr, ripple, line, cout, feedback):
-    """Complex VOUT/VDD of the model's loop.
+def output_impedance(frequency, rout, ropen, fout, cout, feedback):
+    """Complex output impedance of the model's loop, whose amplifier has one pole at fout."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    loop = loop_gain(rout, ropen, feedback) / (1 + s / (2 * np.pi * fout))
+    return ropen / ((1 + loop) * (1 - feedback) + s * ropen * cout)
 
-    The loop amplifier has one pole (fpsrr), the open-loop output its pole
-    (fout) with the output capacitor, ripple is the supply's share passed by
-    the pass device, and the set point moves with the supply so that the DC
-    slope is line. feedback is the CTAT feed's positive loop, gain * feed_slope.
+
+def ripple_response(frequency, rout, ropen, fout, cout, feedback, set_point, ripple, fpsrr, feedthrough):
+    """Complex VOUT/VDD of the model.
+
+    The set point moves with VDD by set_point, and by ripple more above the
+    PSRR pole fpsrr. The loop carries it to the output, and feedthrough is the
+    share of VDD that reaches the output ahead of the loop.
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    dc_gain = loop_gain(rout, fout, cout, feedback)
-    set_point = set_point_slope(rout, fout, ripple, line, cout, feedback)
-    loop = dc_gain / (1 + s / (2 * np.pi * fpsrr))
-    return ((1 + loop) * set_point + ripple) / ((1 + loop) * (1 - feedback) + s / (2 * np.pi * fout))
+    loop = loop_gain(rout, ropen, feedback) / (1 + s / (2 * np.pi * fout))
+    high = s / (2 * np.pi * fpsrr)
+    supply = set_point + ripple * high / (1 + high)
+    return ((1 + loop) * supply + feedthrough) / ((1 + loop) * (1 - feedback) + s * ropen * cout)
 
 
-def set_point_slope(rout, fout, ripple, line, cout, feedback):
+def set_point_slope(line, rout, ropen, feedthrough, feedback):
     """The set point's change with VDD that gives the whole DC slope line."""
-    return line * (1 - feedback) - ripple / (1 + loop_gain(rout, fout, cout, feedback))
+    return line * (1 - feedback) - feedthrough / (1 + loop_gain(rout, ropen, feedback))
 
 
-def fit_ripple(frequency, ripple_db, rout, line, cout, feedback):
-    """(fout, fpsrr, ripple, worst misfit in dB) that fit the model's VOUT/VDD to a curve in dB.
+def _best_fit(error, starts, low, high):
+    """The least-squares result with the lowest cost over several log-space starts."""
+    best = None
+    for start in starts:
+        result = least_squares(error, np.log(start), bounds=(np.log(low), np.log(high)))
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise MeasurementError("the fit did not converge from any start")
+    return [float(value) for value in np.exp(best.x)], float(np.max(np.abs(best.fun)))
 
-    Several starting points are tried, because a start far from the loop's
-    pole leaves the search on a flat plateau.
+
+def fit_impedance(frequency, impedance, cout, feedback):
+    """(ropen, fout, worst misfit in dB) of the model's loop fitted to an output impedance curve.
+
+    The curve's own level at its lowest frequency is the loop's rout.
     """
-    frequency, ripple_db = waveform(frequency, ripple_db, "frequency", "ripple")
-    rout = finite_number(rout, "rout")
-    if rout <= 0 or frequency[0] <= 0:
-        raise MeasurementError("rout and the frequencies must be positive")
+    frequency, impedance = waveform(frequency, impedance, "frequency", "impedance", complex_ok=True)
+    rout = abs(impedance[0])
+    if frequency[0] <= 0 or rout == 0:
+        raise MeasurementError("the frequencies and the impedance must be positive")
+    measured = 20 * np.log10(np.abs(impedance))
 
     def error(log_parameters):
-        fout, fpsrr, ripple = np.exp(log_parameters)
-        model = ripple_response(frequency, rout, fout, fpsrr, ripple, line, cout, feedback)
-        return 20 * np.log10(np.abs(model)) - ripple_db
+        ropen, fout = np.exp(log_parameters)
+        return 20 * np.log10(np.abs(output_impedance(frequency, rout, ropen, fout, cout, feedback))) - measured
 
-    # Only an open-loop output resistance above the closed-loop one gives a loop.
-    highest_fout = 1.0 / (2 * np.pi * cout * rout * (1 - feedback))
-    bounds = (np.log([1e3, 1.0, 1e-3]), np.log([0.99 * highest_fout, 1e9, 10.0]))
-    best = None
-    for fout in (1e5, 1e6, 1e7):
-        for fpsrr in (1e1, 1e2, 1e3, 1e4):
-            start = np.log([min(fout, 0.5 * highest_fout), fpsrr, 0.1])
-            result = least_squares(error, start, bounds=bounds)
-            if result.success and (best is None or result.cost < best.cost):
-                best = result
-    if best is None:
-        raise MeasurementError("the ripple fit did not converge from any start")
-    fout, fpsrr, ripple = (float(value) for value in np.exp(best.x))
-    return fout, fpsrr, ripple, float(np.max(np.abs(best.fun)))
+    starts = [(ratio * rout, fout) for ratio in (10, 100, 1000) for fout in (1e3, 1e4, 1e5, 1e6)]
+    (ropen, fout), worst = _best_fit(error, starts, [1.01 * rout, 1.0], [1e6 * rout, 1e9])
+    return ropen, fout, worst
+
+
+def fit_ripple(frequency, ripple_curve, rout, ropen, fout, cout, feedback):
+    """(ripple, fpsrr, feedthrough, worst misfit in dB) fitted to a VOUT/VDD curve with the loop given.
+
+    The set point's DC term makes the model's level at the lowest frequency
+    that of the curve.
+    """
+    frequency, ripple_curve = waveform(frequency, ripple_curve, "frequency", "ripple", complex_ok=True)
+    if frequency[0] <= 0 or np.any(ripple_curve == 0):
+        raise MeasurementError("the frequencies and the ripple must be non-zero")
+    measured = 20 * np.log10(np.abs(ripple_curve))
+    level = abs(ripple_curve[0])
+
+    def error(log_parameters):
+        ripple, fpsrr, feedthrough = np.exp(log_parameters)
+        set_point = set_point_slope(level, rout, ropen, feedthrough, feedback)
+        model = ripple_response(frequency, rout, ropen, fout, cout, feedback, set_point, ripple, fpsrr, feedthrough)
+        return 20 * np.log10(np.abs(model)) - measured
+
+    starts = [(ripple, fpsrr, feedthrough) for ripple in (0.01, 0.1) for fpsrr in (1e3, 1e4, 1e5)
+              for feedthrough in (0.01, 0.3, 1.0)]
+    (ripple, fpsrr, feedthrough), worst = _best_fit(error, starts, [1e-5, 1.0, 1e-4], [10.0, 1e9, 10.0])
+    return ripple, fpsrr, feedthrough, worst
 
 
 def largest_difference(reference, other):

@@ -67,36 +67,57 @@ def test_implied_offset_rejects_bad_input(arguments):
         fit.implied_offset(*arguments)
 
 
-def test_loop_gain_of_a_known_output():
-    # 1 MHz with 200 pF is 795.8 ohm open loop
-    assert fit.loop_gain(1.0, 1e6, 200e-12, 0.0) == pytest.approx(1 / (2 * np.pi * 1e6 * 200e-12) - 1, rel=1e-12)
-    assert fit.loop_gain(0.5, 1e6, 200e-12, 0.5) == pytest.approx(1 / (2 * np.pi * 1e6 * 200e-12) * 4 - 1, rel=1e-12)
+LOOP = dict(rout=0.5, ropen=67.0, fout=50e3, cout=200e-12, feedback=0.12)
+SUPPLY = dict(ripple=0.03, fpsrr=75e3, feedthrough=0.44)
+FREQUENCY = np.logspace(1, 7, 61)
+
+
+def test_loop_gain_of_known_resistances():
+    assert fit.loop_gain(0.5, 100.0, 0.0) == pytest.approx(199.0, rel=1e-12)
+    assert fit.loop_gain(0.5, 100.0, 0.5) == pytest.approx(399.0, rel=1e-12)
+
+
+def test_output_impedance_from_rout_to_the_capacitor():
+    low, high = fit.output_impedance([1e-3, 1e9], **LOOP)
+    assert abs(low) == pytest.approx(0.5, rel=1e-6)
+    # far above every pole the 200 pF alone is left
+    assert abs(high) == pytest.approx(1 / (2 * np.pi * 1e9 * 200e-12), rel=0.01)
 
 
 def test_ripple_response_holds_the_dc_line():
-    response = fit.ripple_response([1e-3], 0.77, 700e3, 70.0, 0.05, 3.35e-3, 200e-12, 0.12)
+    set_point = fit.set_point_slope(3.35e-3, LOOP["rout"], LOOP["ropen"], SUPPLY["feedthrough"], LOOP["feedback"])
+    response = fit.ripple_response([1e-3], **LOOP, set_point=set_point, **SUPPLY)
     assert abs(response[0]) == pytest.approx(3.35e-3, rel=1e-6)
 
 
-def test_fit_ripple_recovers_its_own_curve():
-    frequency = np.logspace(1, np.log10(500e3), 50)
-    known = fit.ripple_response(frequency, 0.77, 700e3, 70.0, 0.05, 3.35e-3, 200e-12, 0.12)
-    fout, fpsrr, share, worst = fit.fit_ripple(frequency, 20 * np.log10(np.abs(known)), 0.77, 3.35e-3, 200e-12, 0.12)
-    assert fout == pytest.approx(700e3, rel=1e-3)
-    assert fpsrr == pytest.approx(70.0, rel=1e-3)
-    assert share == pytest.approx(0.05, rel=1e-3)
+def test_fits_recover_their_own_curves():
+    impedance = fit.output_impedance(FREQUENCY, **LOOP)
+    ropen, fout, worst = fit.fit_impedance(FREQUENCY, impedance, LOOP["cout"], LOOP["feedback"])
+    assert ropen == pytest.approx(LOOP["ropen"], rel=1e-3)
+    assert fout == pytest.approx(LOOP["fout"], rel=1e-3)
+    assert worst < 0.01
+
+    set_point = fit.set_point_slope(2.45e-3, LOOP["rout"], LOOP["ropen"], SUPPLY["feedthrough"], LOOP["feedback"])
+    ripple = fit.ripple_response(FREQUENCY, **LOOP, set_point=set_point, **SUPPLY)
+    share, fpsrr, feedthrough, worst = fit.fit_ripple(FREQUENCY, ripple, LOOP["rout"], LOOP["ropen"], LOOP["fout"],
+                                                      LOOP["cout"], LOOP["feedback"])
+    assert share == pytest.approx(SUPPLY["ripple"], rel=1e-3)
+    assert fpsrr == pytest.approx(SUPPLY["fpsrr"], rel=1e-3)
+    assert feedthrough == pytest.approx(SUPPLY["feedthrough"], rel=1e-3)
     assert worst < 0.01
 
 
-@pytest.mark.parametrize("frequency, ripple_db, rout", [
-    ([10.0, 100.0, 1e3], [-52.0, float("nan"), -40.0], 0.77),
-    ([10.0, 100.0, 1e3], [-52.0, -50.0], 0.77),
-    ([10.0, 100.0, 1e3], [-52.0, -50.0, -40.0], 0.0),
-    ([1e3, 100.0, 10.0], [-52.0, -50.0, -40.0], 0.77),
+@pytest.mark.parametrize("frequency, curve", [
+    ([10.0, 100.0, 1e3], [0.5, float("nan"), 0.6]),
+    ([10.0, 100.0, 1e3], [0.5, 0.6]),
+    ([10.0, 100.0, 1e3], [0.0, 0.6, 0.7]),
+    ([1e3, 100.0, 10.0], [0.5, 0.6, 0.7]),
 ])
-def test_fit_ripple_rejects_bad_input(frequency, ripple_db, rout):
+def test_fits_reject_bad_curves(frequency, curve):
     with pytest.raises(MeasurementError):
-        fit.fit_ripple(frequency, ripple_db, rout, 3.35e-3, 200e-12, 0.12)
+        fit.fit_impedance(frequency, curve, 200e-12, 0.12)
+    with pytest.raises(MeasurementError):
+        fit.fit_ripple(frequency, curve, 0.5, 67.0, 50e3, 200e-12, 0.12)
 
 
 def test_largest_difference_in_either_direction():

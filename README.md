@@ -77,13 +77,13 @@ Every figure below comes from the CI sign-off, `.ci/run` on a clean clone of com
 | Farthest N+ outside a well from a substrate tie | at most 20 um | drawn layout | 11.1 um | | |
 | Spacings beside wide metal below the rule | 0 | drawn layout | 0 | | |
 
-The line step misses on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, at ss_cold with and without 100 pF and at tt with 100 pF, because a falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The noise stretch row is not met, and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. On a reduced deck of the core with tap 15 held on, the recovery from a supply dip overshoots by 5.6 % at tt, and no CI bench runs the start-up at that code. The Verilog-A model, the logic bench and the flow of the trim logic are not built yet. Each of these stands in signoff/pending with its reason, and CI prints that list. The sign-off of the whole IP therefore ends with SIGNOFF OPEN, 24 of 31 items passed, and the drawn core's own sign-off ends with SIGNOFF PASS.
+The line step misses on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, at ss_cold with and without 100 pF and at tt with 100 pF, because a falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The noise stretch row is not met, and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. On a reduced deck of the core with tap 15 held on, the recovery from a supply dip overshoots by 5.6 % at tt, and no CI bench runs the start-up at that code. The Verilog-A model was added after that run (see Behavioural model below). The logic bench and the flow of the trim logic are not built yet. Each of these stands in signoff/pending with its reason, and CI prints that list. The sign-off of the whole IP therefore ends with SIGNOFF OPEN, 24 of 31 items passed, and the drawn core's own sign-off ends with SIGNOFF PASS.
 
 The start-up and the loop were also run with 20 mismatch samples at ss_cold outside CI (doc/mismatch.md), and each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
 ## Getting started
 
-The project needs the tools of this machine image: ngspice 45, xschem, Yosys with read_slang, KLayout with its Python module, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, and the project is not signed off while it does.
+The project needs the tools of this machine image: ngspice 45, OpenVAF, xschem, Yosys with read_slang, KLayout with its Python module, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, and the project is not signed off while it does.
 
 Run the whole IP at the typical corner. This sets up build/venv (numpy, scipy, pytest, matplotlib), netlists the cells, synthesises the trim logic and draws the core, then prints the chosen code and VOUT at 0 and 5 mA:
 
@@ -112,7 +112,8 @@ To run one bench at one corner while you work, use `signoff sim signoff/cuneo_ra
 | rtl/ | trim_decoder in SystemVerilog, its Yosys script and the netlist-to-SPICE converter |
 | benches/ | The benches that signoff runs, the crossing corners (crossings.toml), the DVDD-loss bench (dvdd_loss.py), and design runs in benches/design/ (alpha.sp for the threshold slope, ctat.toml for the CTAT generator alone over temperature and feed, trim_edge.py for one trim edge at four time steps, headroom.py for the operating point of every core transistor) |
 | measure/ | Settling, overshoot, phase margin, box-method TC, PSRR, trim and operating-point figures |
-| tests/ | Tests of measure/ and of the layout rules, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| model/ | The Verilog-A model (cuneo_rail.va), its model card (cuneo_rail.spice) and its parameter fit (fit.py) |
+| tests/ | Tests of measure/, of the model's fit and pins, and of the layout rules, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The configurations, the locked limits and signoff/pending |
 | doc/ | The design review table, the design notes, the crossing runs, the mismatch runs and the layout picture |
 
@@ -135,3 +136,68 @@ Each trim code needs its own power-up for the locked trim rows, because a DC sol
 The loop gain is measured by Middlebrook's double injection in cuneo_rail_open, between the pass device's drain (vout) and the feedback input (fb). The loop bench runs on the extracted core, and loop_schematic runs the same deck on the core's schematic for phase_margin_schematic. The tc and iq rows are judged on the schematic too, so those benches take rail_core_schematic, a copy of the core's schematic under its own name that the Makefile writes, while the other benches of the whole IP take the extracted rail_core.
 
 Noise is estimated with .noise at 5 mA from 10 Hz to 100 kHz. ngspice has no periodic noise analysis, and the trim logic is static in use. ngspice's per-instance totals are wrong for the kit's compiled devices, so the bench ranks every device by the root-sum-square of its own noise sources and fails unless the ranking adds up to the total.
+
+## Behavioural model
+
+model/cuneo_rail.va is a Verilog-A module, cuneo_rail_model, with the IP's pins in the order of the cuneo_rail subcircuit. It follows the design's equation,
+
+    VOUT = (1 + R2/R1)·(VCTAT(T) + offset) + R2(T)·IPTAT(T, VDD) - rout·ILOAD
+
+where VCTAT and IPTAT are cubics in temperature about 27 C, VCTAT moves with its feed from the output, R2 and R1 are those of the selected tap with a common quadratic drift, and the set point has a supply term. The regulation around that set point is one loop, whose amplifier has a single pole (fout, the output pole, where the output impedance starts to rise) and whose open-loop output resistance (ropen) works into the 200 pF output capacitor. The loop's DC gain follows from ropen and rout, so that the closed-loop output resistance is rout. The supply reaches the output in two ways: through the set point, by supply_slope at DC and by a further share (ripple) above the PSRR pole (fpsrr), and ahead of the loop at the pass device (feedthrough). The TRIM and RST_N pins are read at DVDD/2 through a 20 mV wide tanh, and RST_N low or DVDD below 0.5 V gives code 8, as in the IP. VDD draws the load current and iq. The model uses continuous-time constructs only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay and gets them wrong.
+
+`make model` (part of `make all`) compiles it with OpenVAF into build/model/cuneo_rail.osdi. model/cuneo_rail.spice holds the model card, whose values are .param lines named rail_<parameter>, and the subcircuit cuneo_rail_va with the IP's pins. One compiled model serves every corner, and each corner has its own parameter set. To use it, load the library in the deck's control block and include a parameter set before the card:
+
+    .include cuneo_rail_tt.params
+    .include model/cuneo_rail.spice
+    Xrail vdd dvdd 0 vout trim_3 trim_2 trim_1 trim_0 rst_n cuneo_rail_va
+    .control
+    pre_osdi build/model/cuneo_rail.osdi
+    ...
+
+Only the model bench's own decks load the library, so that no other bench depends on the model compiling.
+
+### Parameter fit
+
+The model bench (`signoff sim signoff/cuneo_rail.toml model --corner tt`, benches/model.py) fits the parameters at the corner that signoff gives and writes them to its run folder as cuneo_rail_<corner>.params. Only the typical set is committed (see Model records).
+
+| Parameters | Source |
+|---|---|
+| vctat_0 to vctat_3 | ctat_gen fed at 1.2 V and loaded by an amplifier input gate, -40 to 105 C in 5 C steps, cubic by least squares |
+| feed_slope | The same at 1.1 V feed, mean slope over temperature |
+| iptat_0 to iptat_3 | ptat_source sinking from a node held at VCTAT, with its amplifier bias diode, at the corner's supply |
+| iptat_supply | The same 0.2 V higher (lower at 3.6 V), mean relative slope |
+| r2_0 to r2_15, r1_0 to r1_15 | trim_ladder at each code with 1.2 V across it, from its current and tap voltage, at 27 C |
+| ladder_1, ladder_2 | R2 of code 8 over temperature, quadratic, relative to 27 C |
+| rout | Whole IP at the corner's temperature and supply, code 8, output at 2.5 and 5 mA |
+| offset | What the block equation misses of the whole IP's output at 2.5 and 5 mA, referred to the amplifier's input and taken where that line meets no load |
+| supply_slope | Whole IP at 2.5 mA and the two supplies of iptat_supply, less the parts that IPTAT and the feedthrough already give |
+| ropen, fout | Output impedance of the whole IP at 5 mA from 10 Hz to 10 MHz, fitted in dB from several starts at the curve's own level at 10 Hz |
+| ripple, fpsrr, feedthrough | Ripple from VDD to VOUT in the same AC run (the deck of the psrr bench, seeded from a power-up, then a current into VOUT), fitted in dB with the loop given |
+| iq | Whole IP's supply current at no load |
+
+Every block run is checked for a working operating point (VCTAT 0.2 to 0.6 V, IPTAT 1 to 20 uA, the amplifier bias 1 to 50 uA, a ladder current and a tap between its ends), and every whole-IP point must regulate and settle to 0.1 mV. The whole-IP terms come from one transient, which powers up and steps the supply and the load as the trim benches do.
+
+The output falls by 1.1 to 1.5 mV more from 0 to 2.5 mA than the line through 2.5 and 5 mA gives (0.3 mV at ss_cold), so the model's output at no load is that much low. The offset is taken at the corner's temperature, where the model therefore meets the transistors, and the figure below shows how well the block runs carry the output over temperature. The output impedance fit is within 3.0 dB (tt), 1.0 dB (ss_cold) and 1.6 dB (ff_hot) from 10 Hz to 10 MHz. The ripple fit misses the notch that the transistors show near 1 MHz, by up to 13.3 dB (tt), and gives PSRR at 100 kHz of 29.03, 24.14 and 29.94 dB against the transistors' 27.46, 23.07 and 28.68 dB at 5 mA, so the model is 1.1 to 1.6 dB optimistic there. Its DC slope against VDD is the line of the two supplies (-49.2, -48.5 and -45.6 dB), while the small-signal ripple at 10 Hz and 5 mA is -52.2, -36.4 and -43.6 dB, because the DC points are at 2.5 mA and 0.2 V apart. The poles are fitted at 5 mA and do not move with load.
+
+### Agreement with the transistors
+
+The bench then compares the compiled model with the whole IP (the extracted rail_core) at code 8 and 2.5 mA, from -40 to 105 C every 15 C and at 105 C, each transistor point from its own held transient as in the TC bench. vout_error_mv is the largest difference, and the specification's limit is 3 mV.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vout_error_mv (model against extracted) | 0.56 | 0.75 | 1.28 |
+| Model minus transistors at -40 C | -0.37 mV | 0.00 mV | -1.28 mV |
+| Model minus transistors at 105 C | +0.56 mV | +0.75 mV | -0.01 mV |
+| Bench time, one thread | 2 min 32 s | 2 min 31 s | 2 min 27 s |
+
+The model's slope is 5 to 9 uV/C steeper than the transistors' at every corner. This is drift that the block runs do not carry, and it includes the amplifier offset's own drift, which the model holds constant.
+
+The bench also leaves out each term in turn and prints how far the model's output moves at most over temperature. At 2.5 mA the output resistance is worth 1.36, 3.54 and 1.59 mV (tt, ss_cold, ff_hot), the offset 0.90, 0.28 and 1.49 mV, the CTAT feed from the output 0.21, 0.55 and 0.26 mV, the ladder's drift 8.8 to 8.9 mV, and the cubic terms of VCTAT and IPTAT 0.57 to 0.70 mV.
+
+### Model records
+
+`make model_typical` runs the model bench at tt and writes its parameter set to model/typical.params, which is generated and committed. `make model_records` (outside CI) then runs the compiled model with that set for the ripple from VDD and the output impedance from 10 Hz to 10 MHz at 0.1 and 5 mA, and for VOUT at every code from -40 to 105 C, and writes doc/model_records.md with its pictures. Those records are model figures and carry the limits above.
+
+### Planted fault
+
+The planted fault tests/faults/unit_left_open.patch leaves one of the eight wide units of the PTAT pair open in the PTAT source's schematic. The block run's IPTAT then falls by 6.5 % while the drawn core is unchanged, and vout_error_mv becomes 7.63, 14.09 and 13.85 mV.
