@@ -1,5 +1,4 @@
 """Verilog-A model of cuneo_rail against the transistors."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -39,6 +38,8 @@ LADDER_ORDER = 2
 PSRR_AT = 100e3
 
 HELD = re.compile(r"^held (\d+) (\S+) (\S+) (\S+)$", re.M)
+MODEL_POINT = re.compile(r"^model (\d+) (\S+)$", re.M)
+
 # terms left out one at a time, to show what each is worth
 TERMS = {
     "amplifier offset": {"offset": 0.0},
@@ -46,8 +47,6 @@ TERMS = {
     "ladder drift": {"ladder_1": 0.0, "ladder_2": 0.0},
     "cubic terms of VCTAT and IPTAT": {"vctat_3": 0.0, "iptat_3": 0.0},
 }
-
-MODEL_POINT = re.compile(r"^model (\d+) (\S+)$", re.M)
 
 
 def other_supply(vdd):
@@ -313,7 +312,7 @@ def model_outputs(corner, parameter_file, folder, name):
              f"Vcurrent current 0 {rail.TRIM_LOAD}", f"Bload vout 0 i=v(current)*{rail.CLAMP}",
              ".control", f"pre_osdi {OSDI}", "set num_threads=1", f"alterparam code = {CODE}", "reset"]
     for index, temp in enumerate(TEMPERATURES):
-        lines += [f"set temp = {temp}", "op", f"let point = v(vout)", f'echo "model {index} $&point"']
+        lines += [f"set temp = {temp}", "op", "let point = v(vout)", f'echo "model {index} $&point"']
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines + [".endc", ".end"]) + "\n")
     found = {int(index): float(value) for index, value in MODEL_POINT.findall(poweron.run(path))}
@@ -348,7 +347,7 @@ def main():
     error = fit.largest_difference(transistors, model)
 
     # leave out each term in turn
-    print(f"terms, by the largest change of the model's output over temperature:", flush=True)
+    print("terms, by the largest change of the model's output over temperature:", flush=True)
     print(f"  output resistance: {values['rout'] * rail.TRIM_LOAD * 1e3:.3f} mV at {rail.TRIM_LOAD * 1e3:g} mA")
     for term, changes in TERMS.items():
         name = "without_" + "_".join(sorted(changes))
