@@ -110,3 +110,12 @@ model_typical: setup all
 # long records on the model, outside CI
 model_records: setup model
 	python3 model/records.py
+
+# results tables and plots of the datasheet, from the last sign-off run of both
+# configurations; RUN_COMMIT names the commit that the run was made on
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN_COMMIT)" || { echo "set RUN_COMMIT to the commit of the sign-off run" >&2; exit 1; }
+	python3 scripts/datasheet_table.py --config signoff/cuneo_rail.toml --commit $(RUN_COMMIT)
+	python3 scripts/datasheet_table.py --config signoff/rail_core.toml --commit $(RUN_COMMIT)
+	python3 scripts/datasheet_plots.py
