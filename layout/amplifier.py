@@ -22,7 +22,7 @@ GROUP = [
     ("MPU", "pmos", 2, 1, 1, ("gate", "kn", "vdd", "vdd")),
     ("MK", "pmos", 2, 2, 1, ("kn", "ib", "vdd", "vdd")),
     ("MSSC", "pmos", 2, 1, 1, ("ss", "p1", "vdd", "vdd")),
-    ("MAS", "pmos", 8, 2, 1, ("gate", "ib", "vout", "vdd")),
+    ("MAS", "pmos", 8, 1, 1, ("gate", "ib", "vout", "vdd")),
     ("MS", "pmos", 2, 2, 1, ("sn", "ib", "vdd", "vdd")),
     ("M2S", "pmos", 40, 1, 2, ("n2", "ss", "tail", "tail")),
     ("MSCL", "nmos", 1, 8, 1, ("ss", "ss", "vss", "vss")),

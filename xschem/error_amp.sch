@@ -260,10 +260,10 @@ C {lab_pin.sym} 620 1590 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1560 0 0 {name=l182 sig_type=std_logic lab=vss}
 T {clamps ss near one threshold, at least 0.28 V above vctat in use, so M2S is off} 650 1535 0 0 0.2 0.2 {}
 T {dropout clamp} 0 1700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MAS l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MAS l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l183 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 1800 0 0 {name=l184 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1830 0 0 {name=l185 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 1800 0 0 {name=l186 sig_type=std_logic lab=vdd}
-T {4 ib units referred to vout, 4 uA at zero headroom and falling e-fold per 35 mV of headroom, off above 0.3 V} 50 1775 0 0 0.2 0.2 {}
+T {8 ib units referred to vout, 8 uA at zero headroom and falling e-fold per 35 mV of headroom, off above 0.3 V; 1u long so that code 15 recovers from a dip within 5 %} 50 1775 0 0 0.2 0.2 {}
 T {lifts the gate when vdd drops below vout plus a few nVT, so a supply dip does not leave the pass device fully on} 50 1825 0 0 0.2 0.2 {}

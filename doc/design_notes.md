@@ -86,6 +86,34 @@ The CTAT generator's change to a bipolar emitter (see CTAT generator), made for 
 - The feed-forward and the faster loop cost phase margin at no load with 100 pF external, where the output pole is lowest. The loop bench gives 50.2 degrees at tt, 55.2 at ss_cold and 48.0 at ff_hot at code 0 (`signoff sim signoff/cuneo_rail.toml loop --corner ff_hot --at iload=0`), against 58.9 degrees at worst before. The row's 45 degrees is met, the design target of 55 degrees is not at tt and ff_hot.
 - Headroom at ss, -40 C, 1.6 V and 5 mA after the change (dropout bench, code 8, VOUT 1.2405 V): the tail source has 111 mV beyond saturation, the pull-down MN1O 187 mV, the mirror MN2O 569 mV, the pull-up MP1O 1.14 V and the input pair 414 mV, while the pass device is in triode by 21 mV as before. The start-up devices carry nothing there: MPU a few aA, MAS 2.9 pA, MSP0 3 aA and M2S 0.2 pA, with ss 620 mV above VCTAT. On the reduced deck through the line_step waveform at all three corners, kn stays within 49 mV of VDD, sn below 0.11 V, ss at least 0.28 V above VCTAT and VDD at least 0.35 V above VOUT.
 - An anti-windup discharge of ss (an NMOS copy of the pull-down current, 0.7 of MSSC) was tried first to restart the soft start after a dip. It did not reset ss at ff_hot, where the dip left only 27 mV of input error, and a 10 us falling supply edge pulled ss to within 60 mV of VCTAT, so the soft start would have acted while the output regulated. It was removed. After a dip the soft start therefore does not restart, and the dropout clamp alone limits the recovery.
+- Codes 15 and 0, strapped on the pins with RST_N high before the supply comes up, were then run through the startup bench's waveform at the three corners, at 0 and 5 mA with 0 and 100 pF. The deck was a copy of the startup bench with `code` set and RST_N high, run as a bench of a configuration outside the repository (`signoff sim CONFIG startup_code15 --corner tt`, and likewise for code 0 and the other corners). Every figure was met except the dip recovery at code 15 and tt, which overshot by 5.36 % at no load (5.35 % with 100 pF). Code 15 reached 3.38 % at ff_hot and 0.78 % at ss_cold, and code 0 at most 2.70 % (tt). The cause is the state that the dip leaves, not the loop gain, which is lowest at code 15, because R1/(R1 + R2) less the CTAT generator's line sensitivity is about 0.42 there against 0.46 at code 8 (the loop bench's crossover at ff_hot with 100 pF falls from 465 kHz at code 8 to 456 kHz at code 15). At VDD = 1.0 V the output sits at 0.997 V at codes 8 and 15, so at code 15 sense lies 106 mV below VCTAT (62 mV at code 8), the amplifier holds the gate at 25 mV, and the 8u/2u clamp MAS keeps the output only 3 mV below VDD. When VDD comes back at 0.23 V/us, the output must climb 330 mV to its target at code 15 against 200 mV at code 8, and the gate stays below 0.1 V for 1.1 us instead of 0.2 us. It then has to rise by about 0.7 V through the Miller capacitors while the output still follows VDD, so VOUT peaks at 1.395 V with VDD at 1.43 V. At code 8 the gate is already at 0.56 V when sense crosses VCTAT, the first peak is only 1.204 V, and the bench's 2.68 % is the tracking error while VDD is still rising (1.229 V, 3 us later). The soft start takes no part in the dip at any code (ss stays at least 0.19 V above VCTAT), and MPU is off throughout, because ib flows at 1.0 V and kn stays within 1 mV of VDD. The waveforms are the bench's deck for each case rerun with the amplifier's nodes saved.
+- Three versions of a stronger clamp were run through the whole IP's benches on the extracted core. Each holds the gate off the rail during the dip, so the pass device is no longer fully on, and carries the gate up with VDD on the returning ramp. The output then reaches its target with the gate near its working point, and the dip figure of every code becomes the tracking error of the rising ramp. A 32u/2u clamp gave the same 2.46 % at code 15 and tt as the 16u/2u one (that case's deck rerun with the width changed in the extracted netlist), so no wider clamp was tried.
+
+| Figure | Before | 16u/2u, vout on the outer stripes | 16u/2u, vout on the middle stripe | 8u/1u |
+|---|---|---|---|---|
+| Dip overshoot at code 15, tt (%) | 5.363 | 2.460 | 2.461 | 2.459 |
+| Least phase margin at ff_hot, no load (degrees) | 47.07 | 47.127 | 47.116 | 47.162 |
+| Line step, falling 1 us edge at ss_cold, 0.1 mA, 100 pF (mV) | 164.141 | 164.168 | 163.902 | 164.135 |
+| Line step, worst at tt (mV) | 101.4 | 101.400 | not run | 101.363 |
+| Load-step undershoot at tt (mV) | 30.392 | 30.395 | 30.419 | 30.391 |
+
+The 16u/2u clamp with vout on its two outer stripes doubled the junction between vout and the VDD well, and the falling line-step edge grew by 0.03 mV. With vout on the middle stripe the gate took the outer two, and the load step grew by 0.03 mV instead. The 8u/1u clamp has the old one's junctions and twice its strength, so it is kept. At 1.0 V it holds the gate at 0.40 V and the output 68 mV below VDD (0.932 V at code 15 and tt), and the gate reaches 0.83 V as VDD passes 1.46 V (that case's deck rerun with the length changed in the extracted netlist). The clamp stays off wherever the part regulates. The dropout bench still gives 0.434 % at ss_cold (`signoff sim signoff/cuneo_rail.toml dropout --corner ss_cold`), and the trim bench at ss_cold, where code 15 has the least headroom, still gives 1.31445 V at code 15 and steps of 16.80 to 17.90 mV (`signoff sim signoff/cuneo_rail.toml trim --corner ss_cold`). During a dip to 1.0 V, below the specified supply range, the output at no load is now 11 to 93 mV lower than before. The line-step row stays missed as before. The figures come from `signoff sim signoff/cuneo_rail.toml loop --corner ff_hot --at iload=0`, `signoff sim signoff/cuneo_rail.toml line_step --corner ss_cold` (and tt) and `signoff sim signoff/cuneo_rail.toml load_step --corner tt`, and before the change the line-step edge and the load step come from the same decks rerun on the old extraction, and the phase margin and the worst line step at tt from the CI sign-off on the extracted core.
+
+The startup bench now also runs codes 15 and 0 at no load, where their dip recovery and first-ramp settling are worst, code 15 without and code 0 with 100 pF, because the capacitance moves their figures by less than 0.3 % and 0.5 us. The table gives the worst figures over the cases. After the change they come from `signoff sim signoff/cuneo_rail.toml startup --corner C` for code 8 and from the copied deck with all four cases for codes 15 and 0, and before it from the copied deck, and for code 8 from the CI sign-off on the extracted core.
+
+| Code | Corner | Settling to 1 %, before / after | Overshoot, before / after | Final error, after |
+|---|---|---|---|---|
+| 0 | tt | 6.83 / 6.83 us | 2.69 / 2.69 % | 0.0004 % |
+| 0 | ss_cold | 27.35 / 26.96 us | 1.20 / 1.12 % | 0.0003 % |
+| 0 | ff_hot | 0.85 / 0.85 us | 2.44 / 2.44 % | 0.0003 % |
+| 8 | tt | 7.30 / 7.30 us | 2.68 / 2.55 % | 0.0001 % |
+| 8 | ss_cold | 29.13 / 29.12 us | 0.88 / 0.85 % | 0.0003 % |
+| 8 | ff_hot | 0.83 / 0.83 us | 2.34 / 2.34 % | 0.0004 % |
+| 15 | tt | 7.51 / 7.51 us | 5.36 / 2.46 % | 0.0003 % |
+| 15 | ss_cold | 30.18 / 30.18 us | 0.78 / 0.77 % | 0.0004 % |
+| 15 | ff_hot | 0.81 / 0.81 us | 3.38 / 2.27 % | 0.0002 % |
+
+At ss_cold the figures after the change for codes 15 and 0 come from the startup bench's cases 4 and 5 alone, because the four-case runs of the copied deck there were made only before the change and on the 16u/2u clamp (30.19 and 27.35 us, 0.78 and 1.15 %).
 
 ## Level shifter
 
