@@ -169,7 +169,7 @@ cases that the benches did not hold. Each case below was reproduced or recompute
        pull-up mute, and a dropout clamp (MAS) that keeps the pass device out of full
        conduction while VDD is below VOUT plus a few nVT.
      - startup at every corner, first ramp and dip, at 0 and 5 mA with 0 and
-       100 pF.
+       100 pF at code 8, and at no load at codes 15 and 0.
    * - RV3
      - Two ideal sources, the loop probe, stood in the product netlist between the
        pass device and the feedback input, and the join of vout and fb lay outside

@@ -24,7 +24,7 @@ RETURN = (160e-6, 170e-6)
 DIP_START = 130e-6
 RECORD_END = 290e-6
 
-STARTUP_CASES = (0, 1, 2, 3)
+STARTUP_CASES = (0, 1, 2, 3, 4, 5)
 
 # line step timing, as in benches/line_step.sp: each edge's window runs from
 # its start to the next change of the supply

@@ -50,9 +50,10 @@ def test_startup_counts_the_overshoot_on_the_returning_ramp(tmp_path, capsys):
     print("checking a 7 % peak that ends 5 us after the dip's ramp")
     figures = run_startup(tmp_path, capsys, peak_at_return=1.07)
     assert len(figures["overshoot_pct"]) == 2 * len(post.STARTUP_CASES)
-    assert figures["overshoot_pct"][1::2] == pytest.approx([7.0] * 4, abs=0.01)
-    assert figures["overshoot_pct"][0::2] == pytest.approx([0.0] * 4, abs=1e-9)
-    assert figures["settle_us"][1::2] == pytest.approx([5.0] * 4, abs=0.05)
+    cases = len(post.STARTUP_CASES)
+    assert figures["overshoot_pct"][1::2] == pytest.approx([7.0] * cases, abs=0.01)
+    assert figures["overshoot_pct"][0::2] == pytest.approx([0.0] * cases, abs=1e-9)
+    assert figures["settle_us"][1::2] == pytest.approx([5.0] * cases, abs=0.05)
 
 
 def test_startup_that_sticks_fails_both_rows(tmp_path, capsys):
@@ -148,6 +149,17 @@ def test_startup_needs_every_load_case(tmp_path):
     print("checking that a missing 5 mA case fails")
     time, vout = startup_record(1.2, 1.0)
     for case in (0, 1, 2):
+        (tmp_path / f"case_{case}").mkdir()
+        write_table(tmp_path / f"case_{case}" / "startup.txt", ["time", "v(vout)"], [time, vout])
+        (tmp_path / f"case_{case}" / "startup_expected.txt").write_text("1.2\n")
+    with pytest.raises(FileNotFoundError):
+        post.startup(tmp_path)
+
+
+def test_startup_needs_the_strapped_codes(tmp_path):
+    print("checking that a record without the strapped codes 15 and 0 fails")
+    time, vout = startup_record(1.2, 1.0)
+    for case in (0, 1, 2, 3):
         (tmp_path / f"case_{case}").mkdir()
         write_table(tmp_path / f"case_{case}" / "startup.txt", ["time", "v(vout)"], [time, vout])
         (tmp_path / f"case_{case}" / "startup_expected.txt").write_text("1.2\n")

@@ -77,7 +77,7 @@ Every figure below comes from the CI sign-off, `.ci/run` on a clean clone of com
 | Farthest N+ outside a well from a substrate tie | at most 20 um | drawn layout | 11.1 um | | |
 | Spacings beside wide metal below the rule | 0 | drawn layout | 0 | | |
 
-The line step misses on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, at ss_cold with and without 100 pF and at tt with 100 pF, because a falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The noise stretch row is not met, and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. On a reduced deck of the core with tap 15 held on, the recovery from a supply dip overshoots by 5.6 % at tt, and no CI bench runs the start-up at that code. The Verilog-A model, the logic bench and the flow of the trim logic are not built yet. Each of these stands in signoff/pending with its reason, and CI prints that list. The sign-off of the whole IP therefore ends with SIGNOFF OPEN, 24 of 31 items passed, and the drawn core's own sign-off ends with SIGNOFF PASS.
+The line step misses on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, at ss_cold with and without 100 pF and at tt with 100 pF, because a falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The noise stretch row is not met, and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. The Verilog-A model, the logic bench and the flow of the trim logic are not built yet. Each of these stands in signoff/pending with its reason, and CI prints that list. The sign-off of the whole IP therefore ends with SIGNOFF OPEN, 24 of 31 items passed, and the drawn core's own sign-off ends with SIGNOFF PASS.
 
 The start-up and the loop were also run with 20 mismatch samples at ss_cold outside CI (doc/mismatch.md), and each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
@@ -130,7 +130,7 @@ The core measures 336 by 266 um (89,258 um² from signoff's LVS). In the CI sign
 
 A DC solve of the whole IP often leaves the working branch at the start-up paths, so every bench that needs an operating point first simulates a power-up of the same circuit and seeds the solve with its final node voltages, the trim logic and level shifters included (benches/poweron.py). A power-up that Gear integration stops at 200 ns steps is run once more at 50 ns, and the log says so. Every bench that reads an operating point (psrr, noise, loop, iq) prints VOUT and the load current there and fails unless VOUT is within 1 % of the output at the end of its own power-up with the load's whole current flowing (measure/operating.py).
 
-Each trim code needs its own power-up for the locked trim rows, because a DC solve seldom flips the level shifters' latches. The trim bench therefore applies each code before the supply comes up, as strapped pins are, and reads VOUT at the end of the power-up. The trim_stepped bench drives the codes from 0 to 15 through the pins while the part runs, as a tester does, and reads each code's settled output. The trim search starts at code 8, jumps by the nominal step and walks until the nearest code tried has both neighbours tried. The accuracy, regulation and TC benches then hold that code and read VOUT from one transient for each temperature, which powers up at 3.6 V, steps the supply down to 3.3 and 1.6 V and the load between 0 and 5 mA, and fails if VOUT still moves by more than 0.1 mV at the end of a dwell. Supply steps in both directions are the line_step bench's matter. It holds the output at 1.6 V with its load, fails unless VOUT is within 1 % of its operating point before the first edge, then steps the supply to 3.6 V and back in 10 us and from 2.35 to 2.85 V and back in 1 us. The VCO load is a current that falls away below 0.3 V, and its decoupling is the external capacitance. VDD and DVDD each have their pad and 10 pF of local decoupling.
+Each trim code needs its own power-up for the locked trim rows, because a DC solve seldom flips the level shifters' latches. The trim bench therefore applies each code before the supply comes up, as strapped pins are, and reads VOUT at the end of the power-up. The trim_stepped bench drives the codes from 0 to 15 through the pins while the part runs, as a tester does, and reads each code's settled output. The trim search starts at code 8, jumps by the nominal step and walks until the nearest code tried has both neighbours tried. The accuracy, regulation and TC benches then hold that code and read VOUT from one transient for each temperature, which powers up at 3.6 V, steps the supply down to 3.3 and 1.6 V and the load between 0 and 5 mA, and fails if VOUT still moves by more than 0.1 mV at the end of a dwell. The startup bench powers up from a 10 us ramp and recovers from a dip to 1.0 V at code 8 with RST_N low, at 0 and 5 mA with 0 and 100 pF, and at codes 15 and 0 strapped on the pins with RST_N high, at no load, where those codes overshoot most after the dip. Supply steps in both directions are the line_step bench's matter. It holds the output at 1.6 V with its load, fails unless VOUT is within 1 % of its operating point before the first edge, then steps the supply to 3.6 V and back in 10 us and from 2.35 to 2.85 V and back in 1 us. The VCO load is a current that falls away below 0.3 V, and its decoupling is the external capacitance. VDD and DVDD each have their pad and 10 pF of local decoupling.
 
 The loop gain is measured by Middlebrook's double injection in cuneo_rail_open, between the pass device's drain (vout) and the feedback input (fb). The loop bench runs on the extracted core, and loop_schematic runs the same deck on the core's schematic for phase_margin_schematic. The tc and iq rows are judged on the schematic too, so those benches take rail_core_schematic, a copy of the core's schematic under its own name that the Makefile writes, while the other benches of the whole IP take the extracted rail_core.
 
