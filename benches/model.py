@@ -26,6 +26,10 @@ CODES = range(16)
 FEEDS = (1.2, 1.1)
 LADDER_TOP = 1.2
 HEAVY_LOAD = 5e-3
+LIGHT_LOAD = 0.1e-3
+# what the IP draws from VOUT itself: the output bleed (58 uA) and the ladder
+BLEED = 65e-6
+GM_EXPONENT_LIMIT = 0.95
 OUTPUT_CAP = 200e-12
 HIGHEST_SUPPLY = 3.6
 SUPPLY_STEP = 0.2
@@ -36,9 +40,11 @@ PTAT_ORDER = 3
 LADDER_ORDER = 2
 
 PSRR_AT = 100e3
+MISFIT_ABOVE = 10e3
 
 HELD = re.compile(r"^held (\d+) (\S+) (\S+) (\S+)$", re.M)
 MODEL_POINT = re.compile(r"^model (\d+) (\S+)$", re.M)
+LOAD_SOURCE = re.compile(r"(?im)^Vcurrent\s+current\s+0\s+\S+\s*$")
 
 # terms left out one at a time, to show what each is worth
 TERMS = {
@@ -172,34 +178,39 @@ def held_terms(corner, folder):
     return points
 
 
-def ripple_curve(corner, folder):
-    """(frequency, VOUT/VDD, output impedance) of the whole IP at 5 mA, complex, from a seeded operating point.
+def ripple_curve(corner, folder, load):
+    """(frequency, VOUT/VDD, output impedance) of the whole IP at one load, complex, from a seeded operating point.
 
-    One AC run of the psrr bench's deck: the supply ripple first, then a
-    current into VOUT with the supply's AC source off.
+    One AC run of the psrr bench's deck with its load set: the supply ripple
+    first, then a current into VOUT with the supply's AC source off. The seed
+    comes from a power-up at that load.
     """
     title, circuit, _ = split(poweron.with_core(inline(ROOT / "benches" / "psrr.sp"), rail.core))
+    circuit, count = LOAD_SOURCE.subn(f"Vcurrent current 0 {load:g}", circuit)
+    if count != 1:
+        raise MeasurementError("the psrr deck has no single Vcurrent line to set the load")
+    name = f"ripple_{load * 1e3:g}mA"
     body = "\n".join([f".include {poweron.environment('SIGNOFF_NETLIST')}", circuit, "Iprobe 0 vout dc 0 ac 0",
                       f".include {poweron.environment('SIGNOFF_HEADER')}"])
-    seed, powered_up = poweron.seed(body, folder, "ripple_poweron")
+    seed, powered_up = poweron.seed(body, folder, f"{name}_poweron")
     control = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
                          "let op_vout = v(vout)", "let op_iload = i(vload)", "let op_iset = v(current)",
                          'echo "op_vout = $&op_vout"', 'echo "op_iload = $&op_iload"', 'echo "op_iset = $&op_iset"',
-                         "ac dec 10 10 10meg", "wrdata ripple.txt v(vout)",
+                         "ac dec 10 10 10meg", f"wrdata {name}.txt v(vout)",
                          "alter @vsupply[acmag] = 0", "alter @iprobe[acmag] = 1",
-                         "ac dec 10 10 10meg", "wrdata impedance.txt v(vout)", ".endc"])
-    path = folder / "ripple.sp"
-    path.write_text("\n".join([f"* {title}", body, f".include {seed}", control, ".end"]) + "\n")
+                         "ac dec 10 10 10meg", f"wrdata {name}_impedance.txt v(vout)", ".endc"])
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join([f"* {title} at {load * 1e3:g} mA", body, f".include {seed}", control, ".end"]) + "\n")
     vout, current = regulated(poweron.run(path), powered_up)
-    print(f"  ripple run: operating point {vout:.5f} V at {current * 1e3:.3f} mA", flush=True)
-    ripple = read_wrdata(folder / "ripple.txt", ["v(vout)"])
-    impedance = read_wrdata(folder / "impedance.txt", ["v(vout)"])
+    print(f"  ripple run at {load * 1e3:g} mA: operating point {vout:.5f} V at {current * 1e3:.3f} mA", flush=True)
+    ripple = read_wrdata(folder / f"{name}.txt", ["v(vout)"])
+    impedance = read_wrdata(folder / f"{name}_impedance.txt", ["v(vout)"])
     if not np.array_equal(ripple["frequency"], impedance["frequency"]):
         raise MeasurementError("the ripple and impedance sweeps have different frequencies")
     return ripple["frequency"].real, ripple["v(vout)"], impedance["v(vout)"]
 
 
-def parameters(corner, block, terms, ripple):
+def parameters(corner, block, terms, ripples):
     """The model's parameters at the corner, as {name: value}."""
     temperature, vdd = block["temperature"], corner["vdd"]
     other = other_supply(vdd)
@@ -247,36 +258,73 @@ def parameters(corner, block, terms, ripple):
     print(f"  at no load the whole IP lies {(light[0] - trim[0] - values['rout'] * rail.TRIM_LOAD) * 1e3:+.3f} mV "
           f"from the line through {rail.TRIM_LOAD * 1e3:g} and {HEAVY_LOAD * 1e3:g} mA", flush=True)
 
-    # Fit the loop to the output impedance and then the supply terms to the
-    # ripple, each at the curve's own level at the lowest frequency, which is
-    # at 5 mA and small-signal. The set point's DC supply term then makes the
-    # model's DC slope the line of the two supplies.
+    # Fit the loop at each load to the output impedance at the curve's own
+    # level at the lowest frequency, then move its pole so that the model's
+    # loop, whose DC gain follows from rout, keeps the fitted gain-bandwidth.
+    # Below that pole the model then sits at rout, not at the curve's level.
     feedback = gain * values["feed_slope"]
-    frequency, ripple_curve, impedance = ripple
-    ropen, fout, impedance_misfit = fit.fit_impedance(frequency, impedance, OUTPUT_CAP, feedback)
-    share, fpsrr, feedthrough, ripple_misfit = fit.fit_ripple(frequency, ripple_curve, abs(impedance[0]), ropen, fout,
-                                                              OUTPUT_CAP, feedback)
-    values.update(ropen=ropen, fout=fout, ripple=share, fpsrr=fpsrr, feedthrough=feedthrough)
-    values["supply_slope"] = (fit.set_point_slope(line, values["rout"], ropen, feedthrough, feedback)
-                              - r2_iptat * values["iptat_supply"])
-    if fit.loop_gain(values["rout"], ropen, feedback) <= 0:
-        raise MeasurementError(f"rout {values['rout']:g} ohm leaves the model no loop gain with ropen {ropen:g} ohm")
+    frequency = ripples[HEAVY_LOAD][0]
+    loops = {}
+    for load, (sweep, ripple_curve, impedance) in ripples.items():
+        if not np.array_equal(sweep, frequency):
+            raise MeasurementError("the ripple runs at the two loads have different frequencies")
+        ropen, fout, own_misfit = fit.fit_impedance(frequency, impedance, OUTPUT_CAP, feedback)
+        fout = fit.kept_bandwidth(fout, abs(impedance[0]), values["rout"], ropen, feedback)
+        model = fit.output_impedance(frequency, values["rout"], ropen, fout, OUTPUT_CAP, feedback)
+        misfit = np.abs(20 * np.log10(np.abs(model / impedance)))
+        loops[load] = (ropen, fout, own_misfit, misfit.max(), misfit[frequency >= MISFIT_ABOVE].max())
 
-    # compare at the PSRR row's frequency
-    set_point = fit.set_point_slope(abs(ripple_curve[0]), abs(impedance[0]), ropen, feedthrough, feedback)
-    model_ripple = fit.ripple_response([PSRR_AT], abs(impedance[0]), ropen, fout, OUTPUT_CAP, feedback, set_point,
-                                       share, fpsrr, feedthrough)[0]
-    at = np.argmin(np.abs(frequency - PSRR_AT))
+    # open-loop output and loop pole against the pass device's current
+    loads = [HEAVY_LOAD, LIGHT_LOAD]
+    heavy, light = loops[HEAVY_LOAD], loops[LIGHT_LOAD]
+    values.update(reference_load=HEAVY_LOAD, bleed=BLEED, ropen=heavy[0], fout=heavy[1])
+    values["gm_exponent"] = -fit.load_exponent(loads, [heavy[0], light[0]], BLEED)
+    values["pole_exponent"] = fit.load_exponent(loads, [heavy[1], light[1]], BLEED)
+    if not 0 <= values["gm_exponent"] <= GM_EXPONENT_LIMIT:
+        raise MeasurementError(f"the pass device's gm goes as its current to {values['gm_exponent']:.3f}, "
+                               f"outside 0 to {GM_EXPONENT_LIMIT}")
+
+    # Fit the supply terms to the ripple at both loads, each curve at its own
+    # level at the lowest frequency, with a ripple share for each load.
+    curves = [(ripples[load][1], values["rout"], loops[load][0], loops[load][1]) for load in loads]
+    shares, fpsrr, feedthrough, ripple_misfits = fit.fit_ripple_at_loads(frequency, curves, OUTPUT_CAP, feedback)
+    values.update(ripple=shares[0], ripple_exponent=fit.load_exponent(loads, shares, BLEED), fpsrr=fpsrr,
+                  feedthrough=feedthrough)
+
+    # The set point's DC supply term makes the model's DC slope at every
+    # load the line of the two supplies.
+    values["supply_slope"] = fit.set_point_slope(line, feedback) - r2_iptat * values["iptat_supply"]
+    for load, ropen in ((HEAVY_LOAD, heavy[0]), (LIGHT_LOAD, light[0])):
+        if fit.loop_gain(values["rout"], ropen, feedback) <= 0:
+            raise MeasurementError(f"rout {values['rout']:g} ohm leaves the model no loop gain at {load * 1e3:g} mA "
+                                   f"with ropen {ropen:g} ohm")
+
+    no_load = fit.at_load(0.0, values["ropen"], HEAVY_LOAD, -values["gm_exponent"], BLEED)
     print(f"fit: VCTAT {values['vctat_0']:.5f} V at 27 C, {values['vctat_1'] * 1e3:.4f} mV/C; IPTAT {values['iptat_0'] * 1e6:.4f} uA, "
           f"{values['iptat_1'] * 1e9:.3f} nA/C; offset {values['offset'] * 1e3:+.3f} mV; rout {values['rout']:.4f} ohm; "
           f"line {line * 1e3:.3f} mV/V", flush=True)
-    print(f"fit: loop pole {fout / 1e3:.2f} kHz, open-loop output {ropen:.2f} ohm, PSRR pole {fpsrr / 1e3:.2f} kHz, "
-          f"ripple share {share:.4f}, feedthrough {feedthrough:.3f}", flush=True)
-    print(f"fit: worst misfit from {frequency[0]:g} Hz to {frequency[-1] / 1e6:g} MHz {impedance_misfit:.2f} dB in the "
-          f"output impedance and {ripple_misfit:.2f} dB in the ripple; PSRR at {PSRR_AT / 1e3:g} kHz "
-          f"{-20 * np.log10(abs(model_ripple)):.2f} dB in the model against {-20 * np.log10(abs(ripple_curve[at])):.2f} dB "
-          f"at {frequency[at] / 1e3:g} kHz; the two supplies' line {20 * np.log10(abs(line)):.2f} dB against "
-          f"{20 * np.log10(abs(ripple_curve[0])):.2f} dB at {frequency[0]:g} Hz", flush=True)
+    print(f"fit: gm of the pass device as its current to {values['gm_exponent']:.3f} and the loop pole to "
+          f"{values['pole_exponent']:.3f}, with {BLEED * 1e6:g} uA of bleed; open-loop output {no_load:.1f} ohm at no load "
+          f"(output pole {1 / (2 * np.pi * no_load * OUTPUT_CAP) / 1e6:.2f} MHz); PSRR pole {fpsrr / 1e3:.2f} kHz, "
+          f"feedthrough {feedthrough:.3f}, ripple share as the current to {values['ripple_exponent']:.3f}", flush=True)
+
+    # compare at each load, and at the PSRR row's frequency
+    at = np.argmin(np.abs(frequency - PSRR_AT))
+    for load, share, ripple_misfit in zip(loads, shares, ripple_misfits):
+        ropen, fout, own_misfit, impedance_misfit, upper_misfit = loops[load]
+        _, ripple_curve, impedance = ripples[load]
+        set_point = fit.set_point_slope(abs(ripple_curve[0]), feedback)
+        model_ripple = fit.ripple_response([frequency[at]], values["rout"], ropen, fout, OUTPUT_CAP, feedback, set_point,
+                                           share, fpsrr, feedthrough)[0]
+        print(f"fit at {load * 1e3:g} mA: open-loop output {ropen:.2f} ohm, loop pole {fout / 1e3:.3f} kHz, ripple share "
+              f"{share:.4f}", flush=True)
+        print(f"fit at {load * 1e3:g} mA: worst misfit from {frequency[0]:g} Hz to {frequency[-1] / 1e6:g} MHz "
+              f"{impedance_misfit:.2f} dB in the output impedance ({upper_misfit:.2f} dB from {MISFIT_ABOVE / 1e3:g} kHz, "
+              f"{own_misfit:.2f} dB at the curve's own {abs(impedance[0]):.3f} ohm at {frequency[0]:g} Hz) and "
+              f"{ripple_misfit:.2f} dB in the ripple; "
+              f"PSRR at {frequency[at] / 1e3:g} kHz {-20 * np.log10(abs(model_ripple)):.2f} dB in the model against "
+              f"{-20 * np.log10(abs(ripple_curve[at])):.2f} dB; the two supplies' line {20 * np.log10(abs(line)):.2f} dB "
+              f"against {20 * np.log10(abs(ripple_curve[0])):.2f} dB at {frequency[0]:g} Hz", flush=True)
     return values
 
 
@@ -330,10 +378,10 @@ def main():
     block = blocks(corner, folder)
     print(f"whole-IP terms at {corner['temp']} C", flush=True)
     terms = held_terms(corner, folder)
-    ripple = ripple_curve(corner, folder)
+    ripples = {load: ripple_curve(corner, folder, load) for load in (HEAVY_LOAD, LIGHT_LOAD)}
 
     # fit and write the parameters
-    values = parameters(corner, block, terms, ripple)
+    values = parameters(corner, block, terms, ripples)
     parameter_file = folder / f"cuneo_rail_{corner['name']}.params"
     write_parameters(values, parameter_file)
     print(f"parameters written to {parameter_file.name}", flush=True)

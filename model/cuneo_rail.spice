@@ -17,6 +17,8 @@
 + ladder_1={rail_ladder_1} ladder_2={rail_ladder_2} offset={rail_offset} rout={rail_rout}
 + ropen={rail_ropen} fout={rail_fout} supply_slope={rail_supply_slope} ripple={rail_ripple}
 + fpsrr={rail_fpsrr} feedthrough={rail_feedthrough} cout={rail_cout} iq={rail_iq}
++ reference_load={rail_reference_load} bleed={rail_bleed} gm_exponent={rail_gm_exponent}
++ pole_exponent={rail_pole_exponent} ripple_exponent={rail_ripple_exponent}
 + )
 
 * the IP's pins

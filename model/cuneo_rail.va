@@ -66,6 +66,11 @@ module cuneo_rail_model(vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rs
     // regulation: output resistance, loop pole, supply terms and PSRR pole
     parameter real rout = 0.5 from (0:inf);
     parameter real ropen = 70.0 from (0:inf);
+    parameter real reference_load = 5.0e-3 from (0:inf);
+    parameter real bleed = 65.0e-6 from (0:inf);
+    parameter real gm_exponent = 0.0 from [0:0.95];
+    parameter real pole_exponent = 0.0;
+    parameter real ripple_exponent = 0.0;
     parameter real fout = 50.0e3 from (0:inf);
     parameter real supply_slope = 0.0;
     parameter real ripple = 0.03;
@@ -79,7 +84,7 @@ module cuneo_rail_model(vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rs
     parameter real dvdd_on = 0.5 from (0:inf);
 
     real dt, bit0, bit1, bit2, bit3, run, r2, r1, drift, gain, vctat, iptat, vset;
-    real loop_gain, supply;
+    real scale, knee, pass, share, droop, loop_gain, supply;
 
     // weight of one code from the four smoothed bits
     analog function real weight;
@@ -89,6 +94,37 @@ module cuneo_rail_model(vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rs
         begin
             weight = ((code % 2) ? b0 : 1.0 - b0) * (((code / 2) % 2) ? b1 : 1.0 - b1)
                    * (((code / 4) % 2) ? b2 : 1.0 - b2) * (((code / 8) % 2) ? b3 : 1.0 - b3);
+        end
+    endfunction
+
+    // Pass device voltage at a given current, whose slope is the open-loop
+    // output resistance. Below the knee it goes on as a straight line, so
+    // that a reversed current stays defined.
+    analog function real pass_voltage;
+        input current, ropen, scale, bleed, exponent, knee;
+        real current, ropen, scale, bleed, exponent, knee, share, bend;
+        begin
+            share = (current + bleed) / scale;
+            bend = pow(knee, 1.0 - exponent);
+            if (share > knee)
+                pass_voltage = ropen * scale * (pow(share, 1.0 - exponent) - pow(bleed / scale, 1.0 - exponent)) / (1.0 - exponent);
+            else
+                pass_voltage = ropen * scale * (bend - pow(bleed / scale, 1.0 - exponent)) / (1.0 - exponent)
+                             + ropen * pow(knee, -exponent) * (share - knee) * scale;
+        end
+    endfunction
+
+    // the inverse of pass_voltage
+    analog function real pass_current;
+        input voltage, ropen, scale, bleed, exponent, knee;
+        real voltage, ropen, scale, bleed, exponent, knee, base, bend;
+        begin
+            base = pow(bleed / scale, 1.0 - exponent) + (1.0 - exponent) * voltage / (ropen * scale);
+            bend = pow(knee, 1.0 - exponent);
+            if (base > bend)
+                pass_current = scale * pow(base, 1.0 / (1.0 - exponent)) - bleed;
+            else
+                pass_current = scale * (knee + pow(knee, exponent) * (base - bend) / (1.0 - exponent)) - bleed;
         end
     endfunction
 
@@ -130,24 +166,38 @@ module cuneo_rail_model(vdd, dvdd, vss, vout, trim_3, trim_2, trim_1, trim_0, rs
         iptat = (iptat_0 + iptat_1 * dt + iptat_2 * dt * dt + iptat_3 * dt * dt * dt) * (1.0 + iptat_supply * supply);
         vset = gain * (vctat + offset) + r2 * drift * iptat + supply_slope * supply;
 
+        // The pass device's gm goes as a power of its current, the load and
+        // the bleed together. ropen, fout and ripple hold at reference_load
+        // and follow that current by their own exponents.
+        scale = reference_load + bleed;
+        knee = 0.25 * bleed / scale;
+        pass = pass_current(V(drive, vout), ropen, scale, bleed, gm_exponent, knee);
+        share = max((pass + bleed) / scale, knee);
+
         // supply ripple into the set point above the PSRR pole
         I(lag, vss) <+ V(lag, vss) - supply;
         I(lag, vss) <+ ddt(V(lag, vss)) / (`M_TWO_PI * fpsrr);
-        vset = vset + ripple * (supply - V(lag, vss));
+        vset = vset + ripple * pow(share, ripple_exponent) * (supply - V(lag, vss));
 
-        // The loop's DC gain follows from the open- and closed-loop output
-        // resistances. The CTAT feed from the output is a second, positive
-        // feedback, which the gain makes up for.
-        loop_gain = ropen / (rout * (1.0 - gain * feed_slope)) - 1.0;
-
-        // loop amplifier with its pole
-        I(loop, vss) <+ V(loop, vss) - loop_gain * (vset - V(vout, vss));
-        I(loop, vss) <+ ddt(V(loop, vss)) / (`M_TWO_PI * fout);
+        // The loop gain at the pass device's current gives rout there. The
+        // amplifier drives the pass device's own voltage at that current,
+        // and the gain acts on the error beyond the DC fall of rout per
+        // ampere, so the DC output falls by exactly rout per ampere at every
+        // load. The amplifier also takes out the feedthrough below its pole,
+        // so that the set point alone sets the DC line at every load. The
+        // CTAT feed from the output is a second, positive feedback, which
+        // the gain makes up for.
+        droop = rout * (1.0 - gain * feed_slope);
+        loop_gain = ropen * pow(share, -gm_exponent) / droop - 1.0;
+        I(loop, vss) <+ V(loop, vss) - loop_gain * (vset - V(vout, vss) - droop * pass)
+                                     - pass_voltage(pass, ropen, scale, bleed, gm_exponent, knee) + droop * pass
+                                     + feedthrough * supply;
+        I(loop, vss) <+ ddt(V(loop, vss)) / (`M_TWO_PI * fout * pow(share, pole_exponent));
 
         // pass device, supply feedthrough and the output capacitor
         V(drive, vss) <+ vset + V(loop, vss) + feedthrough * supply;
-        I(drive, vout) <+ V(drive, vout) / ropen;
+        I(drive, vout) <+ pass;
         I(vout, vss) <+ cout * ddt(V(vout, vss));
-        I(vdd, vss) <+ iq + V(drive, vout) / ropen;
+        I(vdd, vss) <+ iq + pass;
     end
 endmodule

@@ -73,18 +73,20 @@ def ripple_response(frequency, rout, ropen, fout, cout, feedback, set_point, rip
 
     The set point moves with VDD by set_point, and by ripple more above the
     PSRR pole fpsrr. The loop carries it to the output, and feedthrough is the
-    share of VDD that reaches the output ahead of the loop.
+    share of VDD that reaches the output ahead of the loop, which the
+    amplifier takes out below its pole.
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    loop = loop_gain(rout, ropen, feedback) / (1 + s / (2 * np.pi * fout))
+    pole = s / (2 * np.pi * fout)
+    loop = loop_gain(rout, ropen, feedback) / (1 + pole)
     high = s / (2 * np.pi * fpsrr)
     supply = set_point + ripple * high / (1 + high)
-    return ((1 + loop) * supply + feedthrough) / ((1 + loop) * (1 - feedback) + s * ropen * cout)
+    return ((1 + loop) * supply + feedthrough * pole / (1 + pole)) / ((1 + loop) * (1 - feedback) + s * ropen * cout)
 
 
-def set_point_slope(line, rout, ropen, feedthrough, feedback):
+def set_point_slope(line, feedback):
     """The set point's change with VDD that gives the whole DC slope line."""
-    return line * (1 - feedback) - feedthrough / (1 + loop_gain(rout, ropen, feedback))
+    return finite_number(line, "line") * (1 - finite_number(feedback, "feedback"))
 
 
 def _best_fit(error, starts, low, high):
@@ -125,22 +127,85 @@ def fit_ripple(frequency, ripple_curve, rout, ropen, fout, cout, feedback):
     The set point's DC term makes the model's level at the lowest frequency
     that of the curve.
     """
-    frequency, ripple_curve = waveform(frequency, ripple_curve, "frequency", "ripple", complex_ok=True)
-    if frequency[0] <= 0 or np.any(ripple_curve == 0):
-        raise MeasurementError("the frequencies and the ripple must be non-zero")
-    measured = 20 * np.log10(np.abs(ripple_curve))
-    level = abs(ripple_curve[0])
-
-    def error(log_parameters):
-        ripple, fpsrr, feedthrough = np.exp(log_parameters)
-        set_point = set_point_slope(level, rout, ropen, feedthrough, feedback)
-        model = ripple_response(frequency, rout, ropen, fout, cout, feedback, set_point, ripple, fpsrr, feedthrough)
-        return 20 * np.log10(np.abs(model)) - measured
-
-    starts = [(ripple, fpsrr, feedthrough) for ripple in (0.01, 0.1) for fpsrr in (1e3, 1e4, 1e5)
-              for feedthrough in (0.01, 0.3, 1.0)]
-    (ripple, fpsrr, feedthrough), worst = _best_fit(error, starts, [1e-5, 1.0, 1e-4], [10.0, 1e9, 10.0])
+    (ripple,), fpsrr, feedthrough, (worst,) = fit_ripple_at_loads(frequency, [(ripple_curve, rout, ropen, fout)], cout,
+                                                                  feedback)
     return ripple, fpsrr, feedthrough, worst
+
+
+def fit_ripple_at_loads(frequency, curves, cout, feedback):
+    """([ripple of each load], fpsrr, feedthrough, [worst misfit of each load in dB]) fitted to VOUT/VDD curves together.
+
+    curves holds (VOUT/VDD, rout, ropen, fout) for each load, with the loop
+    at that load. The ripple share is fitted at each load and the PSRR pole
+    and the feedthrough are shared. Each curve keeps its own level at the
+    lowest frequency.
+    """
+    if not curves:
+        raise MeasurementError("no ripple curves to fit")
+    measured, loops = [], []
+    for curve, rout, ropen, fout in curves:
+        frequency, curve = waveform(frequency, curve, "frequency", "ripple", complex_ok=True)
+        if frequency[0] <= 0 or np.any(curve == 0):
+            raise MeasurementError("the frequencies and the ripple must be non-zero")
+        measured.append(20 * np.log10(np.abs(curve)))
+        loops.append((abs(curve[0]), *(finite_number(value, name) for value, name in
+                                       ((rout, "rout"), (ropen, "ropen"), (fout, "fout")))))
+    count = len(curves)
+
+    def misses(log_parameters):
+        *ripples, fpsrr, feedthrough = np.exp(log_parameters)
+        result = []
+        for curve_db, ripple, (level, rout, ropen, fout) in zip(measured, ripples, loops):
+            set_point = set_point_slope(level, feedback)
+            model = ripple_response(frequency, rout, ropen, fout, cout, feedback, set_point, ripple, fpsrr, feedthrough)
+            result.append(20 * np.log10(np.abs(model)) - curve_db)
+        return result
+
+    starts = [(*[ripple] * count, fpsrr, feedthrough) for ripple in (0.01, 0.1) for fpsrr in (1e3, 1e4, 1e5)
+              for feedthrough in (0.01, 0.3, 1.0)]
+    best, _ = _best_fit(lambda values: np.concatenate(misses(values)), starts, [*[1e-5] * count, 1.0, 1e-4],
+                        [*[10.0] * count, 1e9, 10.0])
+    *ripples, fpsrr, feedthrough = best
+    worst = [float(np.max(np.abs(miss))) for miss in misses(np.log(best))]
+    return ripples, fpsrr, feedthrough, worst
+
+
+def kept_bandwidth(fout, level, rout, ropen, feedback):
+    """The loop pole that keeps the DC loop gain times fout when the loop's rout moves from level to rout.
+
+    The loop is fitted at an impedance curve's own level at its lowest
+    frequency, while the model's DC output resistance is rout.
+    """
+    fout, level, rout, ropen = (finite_number(value, name) for value, name in
+                                ((fout, "fout"), (level, "level"), (rout, "rout"), (ropen, "ropen")))
+    before, after = loop_gain(level, ropen, feedback), loop_gain(rout, ropen, feedback)
+    if fout <= 0 or before <= 0 or after <= 0:
+        raise MeasurementError(f"no loop gain: {before:g} at {level:g} ohm and {after:g} at {rout:g} ohm")
+    return fout * before / after
+
+
+def load_exponent(loads, values, bleed):
+    """Exponent m of value = c (load + bleed)^m through two loads.
+
+    The pass device carries the load and the bleed. Its open-loop output
+    resistance goes as its current to about -1/2 in strong inversion and -1
+    in weak inversion.
+    """
+    loads = finite_array(loads, "loads")
+    values = finite_array(values, "values")
+    bleed = finite_number(bleed, "bleed")
+    if loads.size != 2 or values.size != 2:
+        raise MeasurementError(f"a load exponent needs two loads, got {loads.size} and {values.size}")
+    if bleed <= 0 or np.any(loads < 0) or np.any(values <= 0):
+        raise MeasurementError("the loads, the values and the bleed must be positive")
+    if loads[0] == loads[1]:
+        raise MeasurementError("the two loads are the same")
+    return float(np.log(values[1] / values[0]) / np.log((loads[1] + bleed) / (loads[0] + bleed)))
+
+
+def at_load(load, value, value_load, exponent, bleed):
+    """value, given at value_load, moved to another load by load_exponent's power law."""
+    return value * ((np.asarray(load, dtype=float) + bleed) / (value_load + bleed)) ** exponent
 
 
 def largest_difference(reference, other):

@@ -9,7 +9,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
+from measure.post import FINAL_WINDOW, STEP_UP  # noqa: E402
 from measure.psrr import psrr_db_at  # noqa: E402
+from measure.settling import undershoot  # noqa: E402
 from measure.tc import box_tc_ppm  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 from run import inline  # noqa: E402
@@ -27,6 +29,8 @@ CODES = range(16)
 PSRR_AT = 100e3
 PSRR_LIMIT = 20.0
 TC_LIMIT = 150.0
+LOAD_STEP = "pwl(0 0.5m 20u 0.5m 22u 5m 62u 5m 64u 0.5m 110u 0.5m)"
+EXTERNAL_CAPS = (0.0, 100e-12)
 
 
 def circuit(supply, load):
@@ -90,6 +94,18 @@ def main():
     figure.tight_layout()
     figure.savefig(DOC / "model_ripple_impedance.png", dpi=80)
 
+    # load step of the load_step bench, without and with external capacitance
+    print("load step 0.5 to 5 mA", flush=True)
+    steps = []
+    for cap in EXTERNAL_CAPS:
+        name = f"load_step_{cap * 1e12:g}pF"
+        simulate(name, circuit(f"{VDD}", LOAD_STEP) + f"\nCext vout 0 {max(cap, 1e-15):g}",
+                 ["tran 10n 110u", f"wrdata {name}.txt v(vout)"])
+        wave = read_wrdata(FOLDER / f"{name}.txt", ["v(vout)"])
+        time, vout = wave["time"].real, wave["v(vout)"].real
+        before = float(np.mean(vout[(time >= STEP_UP[0] - FINAL_WINDOW) & (time <= STEP_UP[0])]))
+        steps.append((cap, undershoot(time, vout, before, STEP_UP)))
+
     # every code over a slow temperature sweep
     print("every code over temperature", flush=True)
     control = []
@@ -117,17 +133,28 @@ def main():
     # write the record
     lines = ["# Model records", "",
              "These records come from the behavioural model with the typical parameter set (model/typical.params, "
-             "fitted at tt by `make model_typical`), written by `make model_records`. Every figure here is a model figure. "
+             "fitted at tt by `make model_typical`), written by `make model_records`. Every figure in the tables is a model figure, and the text names the bench of "
+             "each transistor figure that it quotes. "
              f"The supply is {VDD:g} V and DVDD {DVDD:g} V at 27 C unless a sweep says otherwise.", "",
              "## Supply ripple and output impedance", "",
              "![Supply ripple and output impedance (model)](model_ripple_impedance.png)", "",
              "| Load | PSRR at 100 kHz | Zout at 10 Hz | Zout at 100 kHz | Largest Zout | at |", "|---|---|---|---|---|---|"]
     lines += [f"| {label} | {rejection:.2f} dB | {low:.3f} ohm | {middle:.3f} ohm | {high:.2f} ohm | {at / 1e6:.2f} MHz |"
               for label, rejection, low, middle, high, at in rows]
-    lines += ["", "The model's poles and supply terms are fitted at 5 mA and do not move with load, so the 0.1 mA "
-              "records repeat the 5 mA ones and do not show the transistors at light load, where the output pole "
-              "is far lower. At 5 mA the model misses the notch that the transistors' ripple shows near 1 MHz, and "
-              "its PSRR at 100 kHz is 1 to 1.6 dB better than the transistors' at the corners where it was fitted.", "",
+    lines += ["", "The loop, the output pole and the ripple share follow the load through the pass device's current, "
+              "fitted at 0.1 and 5 mA. In the model bench's AC runs at tt (`signoff sim signoff/cuneo_rail.toml model "
+              "--corner tt`) the transistors give 41.8 ohm at 100 kHz and 0.1 mA, a largest output impedance of 483.6 ohm "
+              "at 1.26 MHz at that load, and a PSRR at 100 kHz of 25.30 dB at 0.1 mA and 27.46 dB at 5 mA.", "",
+              "The model holds its output impedance at rout below its loop pole at every load, while the transistors give "
+              "2.39 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 12.9 dB low below about 5 kHz. At 5 mA "
+              "it misses the notch that the transistors' ripple shows near 1 MHz by up to 14.6 dB, and its DC line is "
+              "the same at every load.", "",
+             "## Load step", "",
+             "The load steps from 0.5 to 5 mA and back with 2 us edges, as in the load_step bench.", "",
+             "| External capacitance | Undershoot |", "|---|---|"]
+    lines += [f"| {cap * 1e12:g} pF | {drop * 1e3:.2f} mV |" for cap, drop in steps]
+    lines += ["", "The load_step row gives 30.39 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml "
+              "load_step --corner tt`).", "",
              "## Output at every code over temperature", "",
              "![VOUT at every code (model)](model_codes.png)", "",
              "| Code | VOUT at 27 C | Lowest | Highest | Box TC |", "|---|---|---|---|---|"]

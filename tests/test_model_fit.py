@@ -85,7 +85,7 @@ def test_output_impedance_from_rout_to_the_capacitor():
 
 
 def test_ripple_response_holds_the_dc_line():
-    set_point = fit.set_point_slope(3.35e-3, LOOP["rout"], LOOP["ropen"], SUPPLY["feedthrough"], LOOP["feedback"])
+    set_point = fit.set_point_slope(3.35e-3, LOOP["feedback"])
     response = fit.ripple_response([1e-3], **LOOP, set_point=set_point, **SUPPLY)
     assert abs(response[0]) == pytest.approx(3.35e-3, rel=1e-6)
 
@@ -97,7 +97,7 @@ def test_fits_recover_their_own_curves():
     assert fout == pytest.approx(LOOP["fout"], rel=1e-3)
     assert worst < 0.01
 
-    set_point = fit.set_point_slope(2.45e-3, LOOP["rout"], LOOP["ropen"], SUPPLY["feedthrough"], LOOP["feedback"])
+    set_point = fit.set_point_slope(2.45e-3, LOOP["feedback"])
     ripple = fit.ripple_response(FREQUENCY, **LOOP, set_point=set_point, **SUPPLY)
     share, fpsrr, feedthrough, worst = fit.fit_ripple(FREQUENCY, ripple, LOOP["rout"], LOOP["ropen"], LOOP["fout"],
                                                       LOOP["cout"], LOOP["feedback"])
@@ -130,3 +130,62 @@ def test_largest_difference_in_either_direction():
 def test_largest_difference_rejects_bad_input(other):
     with pytest.raises(MeasurementError):
         fit.largest_difference([1.2, 1.2, 1.2], other)
+
+
+def test_load_exponent_of_a_square_law():
+    # gm as the square root of the current, with 65 uA of bleed
+    resistances = [67.0 * np.sqrt(5.065e-3 / current) for current in (5.065e-3, 0.165e-3)]
+    assert fit.load_exponent([5e-3, 0.1e-3], resistances, 65e-6) == pytest.approx(-0.5, rel=1e-9)
+    assert fit.at_load(0.1e-3, 67.0, 5e-3, -0.5, 65e-6) == pytest.approx(resistances[1], rel=1e-9)
+    assert fit.at_load(5e-3, 67.0, 5e-3, -0.5, 65e-6) == pytest.approx(67.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("loads, values, bleed", [
+    ([5e-3, 5e-3], [67.0, 400.0], 65e-6),
+    ([5e-3], [67.0], 65e-6),
+    ([5e-3, 0.1e-3], [67.0, 0.0], 65e-6),
+    ([5e-3, 0.1e-3], [67.0, float("nan")], 65e-6),
+    ([5e-3, 0.1e-3], [67.0, 400.0], 0.0),
+    ([5e-3, 0.1e-3], ["garbled", 400.0], 65e-6),
+])
+def test_load_exponent_rejects_bad_input(loads, values, bleed):
+    with pytest.raises(MeasurementError):
+        fit.load_exponent(loads, values, bleed)
+
+
+def test_kept_bandwidth_holds_gain_times_pole():
+    fout = fit.kept_bandwidth(5e3, 2.4, 0.5, 400.0, 0.0)
+    assert fit.loop_gain(0.5, 400.0, 0.0) * fout == pytest.approx(fit.loop_gain(2.4, 400.0, 0.0) * 5e3, rel=1e-12)
+    assert fit.kept_bandwidth(5e3, 0.5, 0.5, 400.0, 0.0) == pytest.approx(5e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [(5e3, 2.4, 0.5, 1.0, 0.0), (float("nan"), 2.4, 0.5, 400.0, 0.0),
+                                       (5e3, None, 0.5, 400.0, 0.0), (-5e3, 2.4, 0.5, 400.0, 0.0)])
+def test_kept_bandwidth_rejects_bad_input(arguments):
+    with pytest.raises(MeasurementError):
+        fit.kept_bandwidth(*arguments)
+
+
+def test_ripple_fit_at_two_loads_recovers_each_share():
+    light = dict(LOOP, ropen=400.0, fout=1.3e3)
+    curves = []
+    for loop, share in ((LOOP, 0.03), (light, 0.012)):
+        set_point = fit.set_point_slope(2.45e-3, loop["feedback"])
+        curve = fit.ripple_response(FREQUENCY, **loop, set_point=set_point, ripple=share, fpsrr=SUPPLY["fpsrr"],
+                                    feedthrough=SUPPLY["feedthrough"])
+        curves.append((curve, loop["rout"], loop["ropen"], loop["fout"]))
+    shares, fpsrr, feedthrough, worst = fit.fit_ripple_at_loads(FREQUENCY, curves, LOOP["cout"], LOOP["feedback"])
+    assert shares == pytest.approx([0.03, 0.012], rel=1e-3)
+    assert fpsrr == pytest.approx(SUPPLY["fpsrr"], rel=1e-3)
+    assert feedthrough == pytest.approx(SUPPLY["feedthrough"], rel=1e-3)
+    assert max(worst) < 0.01
+
+
+def test_ripple_fit_at_loads_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        fit.fit_ripple_at_loads(FREQUENCY, [], 200e-12, 0.12)
+    curve = np.full(FREQUENCY.size, 3e-3 + 0j)
+    with pytest.raises(MeasurementError):
+        fit.fit_ripple_at_loads(FREQUENCY, [(curve, 0.5, 67.0, 50e3), (curve[:-1], 0.5, 400.0, 1.3e3)], 200e-12, 0.12)
+    with pytest.raises(MeasurementError):
+        fit.fit_ripple_at_loads(FREQUENCY, [(curve, 0.5, float("nan"), 50e3)], 200e-12, 0.12)

@@ -145,7 +145,9 @@ model/cuneo_rail.va is a Verilog-A module, cuneo_rail_model, with the IP's pins 
 
     VOUT = (1 + R2/R1)·(VCTAT(T) + offset) + R2(T)·IPTAT(T, VDD) - rout·ILOAD
 
-where VCTAT and IPTAT are cubics in temperature about 27 C, VCTAT moves with its feed from the output, R2 and R1 are those of the selected tap with a common quadratic drift, and the set point has a supply term. The regulation around that set point is one loop, whose amplifier has a single pole (fout, the output pole, where the output impedance starts to rise) and whose open-loop output resistance (ropen) works into the 200 pF output capacitor. The loop's DC gain follows from ropen and rout, so that the closed-loop output resistance is rout. The supply reaches the output in two ways: through the set point, by supply_slope at DC and by a further share (ripple) above the PSRR pole (fpsrr), and ahead of the loop at the pass device (feedthrough). The TRIM and RST_N pins are read at DVDD/2 through a 20 mV wide tanh, and RST_N low or DVDD below 0.5 V gives code 8, as in the IP. VDD draws the load current and iq. The model uses continuous-time constructs only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay and gets them wrong.
+where VCTAT and IPTAT are cubics in temperature about 27 C, VCTAT moves with its feed from the output, R2 and R1 are those of the selected tap with a common quadratic drift, and the set point has a supply term. The regulation around that set point is one loop, whose amplifier has a single pole (fout, where the output impedance starts to rise) and whose open-loop output resistance (ropen) works into the 200 pF output capacitor. The loop's DC gain follows from ropen and rout, so that the closed-loop output resistance is rout at every load. The supply reaches the output in two ways: through the set point, by supply_slope at DC and by a further share (ripple) above the PSRR pole (fpsrr), and ahead of the loop at the pass device (feedthrough), which the amplifier takes out below its pole, so that the set point alone gives the DC line at every load. The TRIM and RST_N pins are read at DVDD/2 through a 20 mV wide tanh, and RST_N low or DVDD below 0.5 V gives code 8, as in the IP. VDD draws the load current and iq. The model uses continuous-time constructs only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay and gets them wrong.
+
+The loop follows the load. The pass device carries the load and the bleed (the IP's own draw from VOUT, taken as 65 uA), and its gm goes as that current to the power gm_exponent, so that ropen is 1/gm and the output pole moves with it. The fitted ropen, fout and ripple hold at reference_load (5 mA), and fout and ripple follow the same current by pole_exponent and ripple_exponent. The amplifier drives the pass device's own voltage at its present current, and its gain, which is the loop gain that gives rout at that current, acts on the error beyond a fall of rout per ampere. The DC output therefore still falls by exactly rout per ampere, and no DC figure depends on these terms. With the default exponents of 0 the loop does not move with load.
 
 `make model` (part of `make all`) compiles it with OpenVAF into build/model/cuneo_rail.osdi. model/cuneo_rail.spice holds the model card, whose values are .param lines named rail_<parameter>, and the subcircuit cuneo_rail_va with the IP's pins. One compiled model serves every corner, and each corner has its own parameter set. To use it, load the library in the deck's control block and include a parameter set before the card:
 
@@ -172,14 +174,22 @@ The model bench (`signoff sim signoff/cuneo_rail.toml model --corner tt`, benche
 | ladder_1, ladder_2 | R2 of code 8 over temperature, quadratic, relative to 27 C |
 | rout | Whole IP at the corner's temperature and supply, code 8, output at 2.5 and 5 mA |
 | offset | What the block equation misses of the whole IP's output at 2.5 and 5 mA, referred to the amplifier's input and taken where that line meets no load |
-| supply_slope | Whole IP at 2.5 mA and the two supplies of iptat_supply, less the parts that IPTAT and the feedthrough already give |
-| ropen, fout | Output impedance of the whole IP at 5 mA from 10 Hz to 10 MHz, fitted in dB from several starts at the curve's own level at 10 Hz |
-| ripple, fpsrr, feedthrough | Ripple from VDD to VOUT in the same AC run (the deck of the psrr bench, seeded from a power-up, then a current into VOUT), fitted in dB with the loop given |
+| supply_slope | Whole IP at 2.5 mA and the two supplies of iptat_supply, less the part that IPTAT already gives |
+| ropen, fout | Output impedance of the whole IP at 5 mA from 10 Hz to 10 MHz, fitted in dB from several starts at the curve's own level at 10 Hz, then fout moved so that the loop's gain-bandwidth is kept with rout |
+| reference_load, bleed | Fixed at 5 mA, the load of the first AC run, and 65 uA, the output bleed (58 uA) and the ladder |
+| gm_exponent, pole_exponent | The same at 0.1 mA, from a second power-up and AC run at that load, and the power law through the two loads with 65 uA of bleed |
+| ripple, fpsrr, feedthrough, ripple_exponent | Ripple from VDD to VOUT in the same AC runs (the deck of the psrr bench, seeded from a power-up at each load, then a current into VOUT), fitted in dB at both loads together with each load's loop, a ripple share for each load and one PSRR pole and feedthrough |
 | iq | Whole IP's supply current at no load |
 
 Every block run is checked for a working operating point (VCTAT 0.2 to 0.6 V, IPTAT 1 to 20 uA, the amplifier bias 1 to 50 uA, a ladder current and a tap between its ends), and every whole-IP point must regulate and settle to 0.1 mV. The whole-IP terms come from one transient, which powers up and steps the supply and the load as the trim benches do.
 
-The output falls by 1.1 to 1.5 mV more from 0 to 2.5 mA than the line through 2.5 and 5 mA gives (0.3 mV at ss_cold), so the model's output at no load is that much low. The offset is taken at the corner's temperature, where the model therefore meets the transistors, and the figure below shows how well the block runs carry the output over temperature. The output impedance fit is within 3.0 dB (tt), 1.0 dB (ss_cold) and 1.6 dB (ff_hot) from 10 Hz to 10 MHz. The ripple fit misses the notch that the transistors show near 1 MHz, by up to 13.3 dB (tt), and gives PSRR at 100 kHz of 29.03, 24.14 and 29.94 dB against the transistors' 27.46, 23.07 and 28.68 dB at 5 mA, so the model is 1.1 to 1.6 dB optimistic there. Its DC slope against VDD is the line of the two supplies (-49.2, -48.5 and -45.6 dB), while the small-signal ripple at 10 Hz and 5 mA is -52.2, -36.4 and -43.6 dB, because the DC points are at 2.5 mA and 0.2 V apart. The poles are fitted at 5 mA and do not move with load.
+The output falls by 1.1 to 1.5 mV more from 0 to 2.5 mA than the line through 2.5 and 5 mA gives (0.3 mV at ss_cold), so the model's output at no load is that much low. The offset is taken at the corner's temperature, where the model therefore meets the transistors, and the figure below shows how well the block runs carry the output over temperature. The values below are from `signoff sim signoff/cuneo_rail.toml model --corner tt` (and ss_cold, ff_hot), in the order tt, ss_cold, ff_hot.
+
+The pass device's gm goes as its current to 0.54, 0.56 and 0.55, close to the square law, and the loop pole as the current to 1.09, 0.98 and 1.10. At no load the open-loop output is then 729, 660 and 819 ohm, an output pole of 1.09, 1.21 and 0.97 MHz, against the 1.5 MHz estimated from the bleed in Design notes, section Error amplifier and pass device. The bleed is taken as 65 uA at every corner. It sets how the model reaches no load, not the fit at the two loads. From 10 kHz to 10 MHz the output impedance fit is within 3.3, 1.0 and 1.9 dB at 5 mA and within 0.9, 1.0 and 1.5 dB at 0.1 mA. Below the loop pole the model's output impedance is rout at every load, while the transistors give 2.39, 2.61 and 2.94 ohm at 10 Hz and 0.1 mA. At light load the model is therefore up to 12.9, 5.3 and 13.3 dB low below about 5 kHz. This is the curvature of the output between 0 and 2.5 mA above, which the DC equation does not carry.
+
+The ripple fit shares the PSRR pole (70, 62 and 70 kHz) and the feedthrough (0.56, 0.55 and 0.56) between the loads, and the ripple share falls with the current as its power 0.34, 0.31 and 1.06. At 5 mA the fit misses the notch that the transistors show near 1 MHz by up to 14.6, 8.1 and 12.6 dB, and at 0.1 mA it is within 5.1, 5.2 and 5.8 dB. PSRR at 100 kHz is 29.25, 24.52 and 30.13 dB in the model against the transistors' 27.46, 23.07 and 28.68 dB at 5 mA, so the model is 1.4 to 1.8 dB optimistic there. At 0.1 mA it is 24.41, 22.78 and 25.08 dB against 25.30, 23.73 and 26.28 dB, 0.9 to 1.2 dB pessimistic. The model's DC slope against VDD is the line of the two supplies at every load (-49.2, -48.5 and -45.6 dB). The transistors' small-signal ripple at 10 Hz is -52.2, -36.4 and -43.6 dB at 5 mA and -50.9, -60.4 and -40.9 dB at 0.1 mA, because the DC points are at 2.5 mA and 0.2 V apart and the line itself moves with the load.
+
+Because the loop gain and the pass device's curve follow the current in a transient as well, a 0.5 to 5 mA load step with 2 us edges undershoots by 31.4 mV in the model with the typical set (`make model_records`), against 30.39 mV on the transistors at tt.
 
 ### Agreement with the transistors
 
@@ -190,7 +200,7 @@ The bench then compares the compiled model with the whole IP (the extracted rail
 | vout_error_mv (model against extracted) | 0.56 | 0.75 | 1.28 |
 | Model minus transistors at -40 C | -0.37 mV | 0.00 mV | -1.28 mV |
 | Model minus transistors at 105 C | +0.56 mV | +0.75 mV | -0.01 mV |
-| Bench time, one thread | 2 min 32 s | 2 min 31 s | 2 min 27 s |
+| Bench time, one thread | 2 min 48 s | 2 min 42 s | 2 min 35 s |
 
 The model's slope is 5 to 9 uV/C steeper than the transistors' at every corner. This is drift that the block runs do not carry, and it includes the amplifier offset's own drift, which the model holds constant.
 
@@ -198,7 +208,7 @@ The bench also leaves out each term in turn and prints how far the model's outpu
 
 ### Model records
 
-`make model_typical` runs the model bench at tt and writes its parameter set to model/typical.params, which is generated and committed. `make model_records` (outside CI) then runs the compiled model with that set for the ripple from VDD and the output impedance from 10 Hz to 10 MHz at 0.1 and 5 mA, and for VOUT at every code from -40 to 105 C, and writes doc/model_records.md with its pictures. Those records are model figures and carry the limits above.
+`make model_typical` runs the model bench at tt and writes its parameter set to model/typical.params, which is generated and committed. `make model_records` (outside CI) then runs the compiled model with that set for the ripple from VDD and the output impedance from 10 Hz to 10 MHz at 0.1 and 5 mA, for the load step of the load_step bench, and for VOUT at every code from -40 to 105 C, and writes doc/model_records.md with its pictures. Those records are model figures and carry the limits above.
 
 ### Planted fault
 

@@ -1,6 +1,6 @@
 # Model records
 
-These records come from the behavioural model with the typical parameter set (model/typical.params, fitted at tt by `make model_typical`), written by `make model_records`. Every figure here is a model figure. The supply is 3.3 V and DVDD 1.2 V at 27 C unless a sweep says otherwise.
+These records come from the behavioural model with the typical parameter set (model/typical.params, fitted at tt by `make model_typical`), written by `make model_records`. Every figure in the tables is a model figure, and the text names the bench of each transistor figure that it quotes. The supply is 3.3 V and DVDD 1.2 V at 27 C unless a sweep says otherwise.
 
 ## Supply ripple and output impedance
 
@@ -8,10 +8,23 @@ These records come from the behavioural model with the typical parameter set (mo
 
 | Load | PSRR at 100 kHz | Zout at 10 Hz | Zout at 100 kHz | Largest Zout | at |
 |---|---|---|---|---|---|
-| 0.1 mA | 28.74 dB | 0.546 ohm | 1.257 ohm | 75.11 ohm | 8.91 MHz |
-| 5 mA | 28.74 dB | 0.546 ohm | 1.257 ohm | 75.11 ohm | 8.91 MHz |
+| 0.1 mA | 24.39 dB | 0.546 ohm | 42.338 ohm | 484.19 ohm | 1.41 MHz |
+| 5 mA | 29.06 dB | 0.546 ohm | 1.166 ohm | 75.42 ohm | 8.91 MHz |
 
-The model's poles and supply terms are fitted at 5 mA and do not move with load, so the 0.1 mA records repeat the 5 mA ones and do not show the transistors at light load, where the output pole is far lower. At 5 mA the model misses the notch that the transistors' ripple shows near 1 MHz, and its PSRR at 100 kHz is 1 to 1.6 dB better than the transistors' at the corners where it was fitted.
+The loop, the output pole and the ripple share follow the load through the pass device's current, fitted at 0.1 and 5 mA. In the model bench's AC runs at tt (`signoff sim signoff/cuneo_rail.toml model --corner tt`) the transistors give 41.8 ohm at 100 kHz and 0.1 mA, a largest output impedance of 483.6 ohm at 1.26 MHz at that load, and a PSRR at 100 kHz of 25.30 dB at 0.1 mA and 27.46 dB at 5 mA.
+
+The model holds its output impedance at rout below its loop pole at every load, while the transistors give 2.39 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 12.9 dB low below about 5 kHz. At 5 mA it misses the notch that the transistors' ripple shows near 1 MHz by up to 14.6 dB, and its DC line is the same at every load.
+
+## Load step
+
+The load steps from 0.5 to 5 mA and back with 2 us edges, as in the load_step bench.
+
+| External capacitance | Undershoot |
+|---|---|
+| 0 pF | 31.44 mV |
+| 100 pF | 33.00 mV |
+
+The load_step row gives 30.39 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`).
 
 ## Output at every code over temperature
 
