@@ -49,12 +49,17 @@ def output(tmp_path, code, reset=1.2, dvdd=1.2, load=0.0, card="", vdd=3.3):
         ".endc",
         ".end",
     ]) + "\n"
-    path = tmp_path / f"pins_{code}_{reset}_{dvdd}_{load}_{len(card)}_{vdd}.sp"
+    found = simulate(tmp_path / f"pins_{code}_{reset}_{dvdd}_{load}_{len(card)}_{vdd}.sp", deck, r"(?m)^vout = (\S+)$")
+    return float(found)
+
+
+def simulate(path, deck, pattern):
+    """The one match of pattern in the output of ngspice on deck."""
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
-    found = re.findall(r"(?m)^vout = (\S+)$", done.stdout)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
+    found = re.findall(pattern, done.stdout)
     assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
-    return float(found[0])
+    return found[0]
 
 
 @pytest.fixture(autouse=True)
@@ -107,12 +112,8 @@ def small_signal(tmp_path, name, card, supply, probe):
         ".endc",
         ".end",
     ]) + "\n"
-    path = tmp_path / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
-    found = re.findall(r'(?m)^"?magnitude ([^"\n]+)"?$', done.stdout)
-    assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
-    return [float(value) for value in found[0].replace(",", " ").split()]
+    found = simulate(tmp_path / f"{name}.sp", deck, r'(?m)^"?magnitude ([^"\n]+)"?$')
+    return [float(value) for value in found.replace(",", " ").split()]
 
 
 def test_output_impedance_follows_the_load(tmp_path):
