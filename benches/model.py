@@ -178,6 +178,45 @@ def held_terms(corner, folder):
     return points
 
 
+def transistor_sweep(corner, folder, held):
+    """VOUT of the whole IP at code 8 and 2.5 mA at each of TEMPERATURES.
+
+    A power-up at the corner's own temperature seeds the solve, and two DC
+    sweeps go outward from there in 1 C steps, so that each point starts from
+    its neighbour and stays on the working branch. The seeded point must agree
+    with the held transient at the same temperature, supply and load.
+    """
+    text = rail.circuit(corner["vdd"])
+    seed, _ = poweron.seed(text, folder, "transistors_poweron")
+    start = round(corner["temp"])
+    lines = [f"* whole IP over temperature from {start} C", text, f".include {seed}", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames"]
+    for name, stop, step in (("down", TEMPERATURES[0], -1), ("up", TEMPERATURES[-1], 1)):
+        lines += [f"dc temp {start} {stop} {step}" if stop != start else f"dc temp {start} {start + step} {step}",
+                  f"wrdata transistors_{name}.txt v(vout)", "destroy all"]
+    path = folder / "transistors.sp"
+    path.write_text("\n".join(lines + [".endc", ".end"]) + "\n")
+    poweron.run(path)
+
+    found = {}
+    for name in ("down", "up"):
+        data = read_wrdata(folder / f"transistors_{name}.txt", ["v(vout)"])
+        for temp, vout in zip(next(iter(data.values())), data["v(vout)"]):
+            found[round(float(temp))] = float(vout)
+    missing = [temp for temp in TEMPERATURES if temp not in found]
+    if missing:
+        raise MeasurementError(f"{path.name}: no solution at {missing} C")
+    for temp, vout in found.items():
+        if not 1.0 < vout < 1.4:
+            raise MeasurementError(f"{path.name}: the output does not regulate at {temp} C (vout {vout:.4f} V)")
+    reference = next(vout for level, current, vout, _ in held if level == corner["vdd"] and current == rail.TRIM_LOAD)
+    if abs(found[start] - reference) > rail.SETTLED:
+        raise MeasurementError(f"{path.name}: the seeded solve gives {found[start]:.5f} V at {start} C, "
+                               f"the held transient {reference:.5f} V")
+    print(f"  seeded solve at {start} C: {found[start]:.5f} V, held transient {reference:.5f} V", flush=True)
+    return [found[temp] for temp in TEMPERATURES]
+
+
 def ripple_curve(corner, folder, load):
     """(frequency, VOUT/VDD, output impedance) of the whole IP at one load, complex, from a seeded operating point.
 
@@ -389,7 +428,7 @@ def main():
     # compare the model with the transistors
     model = model_outputs(corner, parameter_file, folder, "model")
     print(f"transistors over temperature, code {CODE} at {rail.TRIM_LOAD * 1e3:g} mA", flush=True)
-    transistors = rail.settled(CODE, [(corner["vdd"], temp, rail.TRIM_LOAD) for temp in TEMPERATURES], "transistors")
+    transistors = transistor_sweep(corner, folder, terms)
     for temp, ours, theirs in zip(TEMPERATURES, model, transistors):
         print(f"  {temp:4d} C: model {ours:.5f} V, transistors {theirs:.5f} V, difference {(ours - theirs) * 1e3:+.3f} mV")
     error = fit.largest_difference(transistors, model)
