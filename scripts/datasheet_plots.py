@@ -85,7 +85,7 @@ MODEL_POINT = re.compile(r"^\s*(-?\d+) C: model (\S+) V, transistors (\S+) V", r
 
 
 def model_agreement(run, out):
-    fig, axes = figure("VOUT at code 8 and 2.5 mA over temperature", "model, lines, against extracted core, dots")
+    fig, axes = figure("VOUT at code 8 and 2.5 mA", "model lines, extracted core dots")
     for corner in CORNERS:
         log = run / "spec" / "model" / corner / "command.log"
         if not log.is_file():
