@@ -153,7 +153,7 @@ Its testbench in Icarus walks every TRIM code with RST_N high and low, on the RT
 
 ## Estimates and unmet rows
 
-One row is not met. The output's deviation after a supply edge misses its 100 mV on one edge only, the supply falling by 0.5 V in 1 us (2.85 to 2.35 V) at 0.1 mA: 164.1 mV at ss_cold with 100 pF external (139.1 mV without) and 101.4 mV at tt with 100 pF, while ff_hot gives 72.3 mV. Every 10 us edge between 1.6 and 3.6 V, the rising 1 us edge and every edge at 5 mA stay within 39 mV at every corner, and the output settles to 1 % within 11.3 us of any edge (line_step bench, same run). A falling supply can only take the pull-up's own current (about 1.5 uA) away from the pass device's gate, while the Miller capacitance needs about 4 uA to follow 0.5 V/us, and at -40 C and light load each millivolt of gate lag costs 4 % of the pass current. Three recorded attempts did not meet the row without costing phase margin (doc/attempts/), and the sign-off lists it as out of reach. If your supply can fall this fast at light load, keep the VCO's load above 0.1 mA or slow the supply's fall.
+One row is not met. The output's deviation after a supply edge misses its 100 mV on one edge only, the supply falling by 0.5 V in 1 us (2.85 to 2.35 V) at 0.1 mA: 164.1 mV at ss_cold with 100 pF external (139.1 mV without) and 101.4 mV at tt with 100 pF, while ff_hot gives 72.3 mV. Every 10 us edge between 1.6 and 3.6 V, the rising 1 us edge and every edge at 5 mA stay within 39 mV at every corner, and the output settles to 1 % within 11.3 us of any edge (line_step bench, same run). A falling supply can only take the pull-up's own current (about 1.5 uA) away from the pass device's gate, while the Miller capacitance needs about 4 uA to follow 0.5 V/us, and at -40 C and light load each millivolt of gate lag costs 4 % of the pass current. Three recorded attempts either missed the row or met it only with a phase margin below the specification's 45 degrees (doc/attempts/), and the sign-off lists it as out of reach. If your supply can fall this fast while the load is light, slow its fall. At 5 mA the same edge moves the output by at most 24.7 mV.
 
 The noise figure, 156.2 uVrms from 10 Hz to 100 kHz at tt, is an estimate from ngspice's .noise on the extracted core at 5 mA, and it misses the stretch goal of 80 uVrms. ngspice has no periodic noise analysis, and the trim logic is static in use. The largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking).
 
