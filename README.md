@@ -164,6 +164,8 @@ Noise is estimated with .noise at 5 mA from 10 Hz to 100 kHz. ngspice has no per
 
 The trim logic is simulated in Icarus by benches/logic_bench.py, which `make logic_bench` also runs. Its testbench walks the 16 codes with RST_N high and then low, and after each settling delay compares tap_sel with a reference model of its own and, in reset, with the all-low code 8. The reset test starts with every input unknown, pulls RST_N low and counts the outputs that read X or Z. Both run on the RTL and on Yosys' netlist of kit cells with the kit's Verilog models, and the script prints failures and reset_unknowns summed over the two. The netlist run matters for the reset test, because a write at an unknown index is dropped in the RTL's simulation, which then shows no X where the gates do. `signoff sim signoff/cuneo_rail.toml logic_bench --corner tt` gives 0 failures and 0 unknown outputs.
 
+flow/run.py takes the decoder through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform ihp-sg13g2) into build/flow, and `make flow` runs it too. The RTL is read through Yosys' slang front end, the die is 100 by 100 um with a 60 um core, so that the stock power grid fits, and the flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries of the kit with CORNERS = slow fast and a fixed seed. The decoder has no clock, so flow/trim_decoder.sdc times the paths from trim and rst_n to tap_sel against a virtual clock of 20 ns with 4 ns of input and output delay, because the pins are set once and held. The script then reads the routed database in OpenROAD with one library loaded at a time, the parasitics that the flow extracted from the routing and a 5 % derate (0.95 early, 1.05 late), and prints the worst setup slack at the slow library, the worst hold slack at the fast one, and the detailed router's violation count, which it checks against the entries of the router's report. A missing report or an unreadable figure makes it fail. One run takes about 40 s on 2 cores. The flow's `make lvs` fails as installed and is not used. The flow's `make drc`, run once outside CI, listed only die-wide density and fill rules (15 items), which a block this small can't meet without fill.
+
 ## Behavioural model
 
 model/cuneo_rail.va is a Verilog-A module, cuneo_rail_model, with the IP's pins in the order of the cuneo_rail subcircuit. It follows the design's equation,
