@@ -46,28 +46,30 @@ def table(path):
     return data
 
 
-def load_step(run, out):
-    fig, axes = figure("Load step 0.5 to 5 mA and back, 2 us edges", "extracted core")
+def transient(out, name, title, path_of, supply=False):
+    """VOUT over time at each corner, with VDD dotted where supply is set."""
+    fig, axes = figure(title, "extracted core")
     for corner in CORNERS:
-        data = read_wrdata(run / "spec" / "load_step" / corner / "load_step_0.txt", ["v(vout)"])
-        axes.plot(1e6 * data["time"], data["v(vout)"], color=COLOURS[corner], label=corner)
+        names = ["v(vout)", "v(vdd)"] if supply else ["v(vout)"]
+        data = read_wrdata(path_of(corner), names)
+        time = 1e6 * data["time"]
+        axes.plot(time, data["v(vout)"], color=COLOURS[corner], label=corner)
+        if supply:
+            axes.plot(time, data["v(vdd)"], color=COLOURS[corner], linestyle=":", linewidth=0.8)
     axes.set_xlabel("time (us)")
-    axes.set_ylabel("VOUT (V)")
+    axes.set_ylabel("V (VDD dotted)" if supply else "VOUT (V)")
     axes.legend(fontsize=8)
-    save(fig, out / "datasheet_load_step.png")
+    save(fig, out / f"datasheet_{name}.png")
+
+
+def load_step(run, out):
+    transient(out, "load_step", "Load step 0.5 to 5 mA and back, 2 us edges",
+              lambda corner: run / "spec" / "load_step" / corner / "load_step_0.txt")
 
 
 def startup(run, out):
-    fig, axes = figure("Start-up from a 10 us ramp and a dip to 1.0 V, no load", "extracted core")
-    for corner in CORNERS:
-        data = read_wrdata(run / "spec" / "startup" / corner / "case_0" / "startup.txt", ["v(vout)", "v(vdd)"])
-        time = 1e6 * data["time"]
-        axes.plot(time, data["v(vout)"], color=COLOURS[corner], label=f"VOUT {corner}")
-        axes.plot(time, data["v(vdd)"], color=COLOURS[corner], linestyle=":", linewidth=0.8)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("V (VDD dotted)")
-    axes.legend(fontsize=8)
-    save(fig, out / "datasheet_startup.png")
+    transient(out, "startup", "Start-up from a 10 us ramp and a dip to 1.0 V, no load",
+              lambda corner: run / "spec" / "startup" / corner / "case_0" / "startup.txt", supply=True)
 
 
 def psrr(run, out):
