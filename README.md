@@ -123,7 +123,7 @@ Then run the sign-off on every configuration, as CI does:
 
 To run one bench at one corner while you work, use `signoff sim signoff/cuneo_rail.toml BENCH --corner tt`. `--schematic` simulates the core's schematic in place of its extraction.
 
-`.ci/run` installs what the build uses, calls `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. On 8 cores the whole run took 1642 s (27 minutes) on a clean clone of 6b2d9fe with an empty HOME: 42 s for the set-up, build and tests, 1579 s for the sign-off of the whole IP (1396 s of rows and 182 s of the four planted faults) and 21 s for that of the drawn core. Most of the time goes into the accuracy bench's 60 mismatch runs.
+`.ci/run` installs what the build uses, calls `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. On 8 cores the whole run took 1642 s (27 minutes) on a clean clone of 6b2d9fe with an empty HOME: 42 s for the set-up, build and tests, 1579 s for the sign-off of the whole IP (1396 s of rows and 182 s of the four planted faults) and 21 s for that of the drawn core. Most of the time goes into the accuracy bench's 60 mismatch runs. A second run on a clean clone of d84a698, whose changes after 6b2d9fe are documents and the datasheet's plot script, took 1766 s (1520 s of rows), with the same verdicts. The spread between runs is about two minutes, so CI's margin to 30 minutes is small.
 
 ## Sources
 
