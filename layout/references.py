@@ -145,20 +145,26 @@ def draw_ctat_gen(layout):
     cell = layout.create_cell("ctat_gen")
     width, height = 50.0, 110.5
 
-    # place the emitter diode between its ties
+    # place the diode and its ties
+    diode = Mos(cell, "nmosHV", 200, 4, 10, 3.0, 3.0)
+    box(cell, "ThickGateOx", diode.x - 0.6, diode.y - 1.2, diode.right + 0.6, diode.top + 0.6)
     bottom_tie = ptap(cell, 0.03, 0.6, 49.94)
-    top_tie = ptap(cell, 0.03, 24.0, 49.94)
+    top_tie = ptap(cell, 0.03, diode.top + 1.0, 49.94)
     spine(cell, 0.25, bottom_tie - 0.3, top_tie + 0.3)
     spine(cell, width - 0.5, bottom_tie - 0.3, 108.25)
-    diode_x, diode_y = 8.0, 12.5
-    device(cell, "pnpMPA", diode_x, diode_y, w="1u", l="2u")
 
-    # tie the base ring to the collector ring and the collector to the lower tie
-    box(cell, "Metal1", diode_x - 2.75, diode_y - 0.5, diode_x - 0.91, diode_y + 0.5)
-    box(cell, "Metal1", diode_x - 1.0, bottom_tie - 0.3, diode_x + 1.0, diode_y - 2.66)
+    # route the diode
+    vss_y, vgs_y = diode.y + 2.0, diode.y + 18.0
+    diode.gate(diode.x - 1.0, vgs_y)
+    last = diode.tap(1, vgs_y)[1]
+    track(cell, vgs_y, diode.x - 1.0, last)
+    diode.tap(0, vss_y)
+    via1(cell, 0.25, vss_y)
+    via1(cell, width - 0.5, vss_y)
+    track(cell, vss_y, 0.25, width - 0.5)
 
     # place the resistor rows
-    base = top_tie + 2.11
+    base = diode.top + 3.5
     feedback = Resistors(cell, "rppd", 11, 80, 2.5, base)
     divider = Resistors(cell, "rhigh", 12, 60, 25.0, base)
 
@@ -173,12 +179,10 @@ def draw_ctat_gen(layout):
     for i in (2, 4, 6, 8):
         divider.join(i, i + 1, "bottom")
 
-    # drop the string ends onto the emitter
-    via1(cell, diode_x, diode_y)
-    track(cell, diode_y, diode_x, divider.centre(1))
+    # drop the string ends onto the diode
     for x in (feedback.centre(9), divider.centre(1)):
         via1(cell, x, feedback.end("bottom"))
-        box(cell, "Metal2", x - 0.19, diode_y, x + 0.19, feedback.end("bottom") + 0.145)
+        box(cell, "Metal2", x - 0.19, vgs_y, x + 0.19, feedback.end("bottom") + 0.145)
 
     # tie the dummies and the foot
     for row, units in ((feedback, (0, 10)), (divider, (0, 11))):
@@ -192,7 +196,7 @@ def draw_ctat_gen(layout):
     # label the ports
     feedback.lead(1, "top", height - 0.7, via=True)
     port(cell, "vout", feedback.centre(1) - 1.0, height - 2.0, feedback.centre(1) + 1.0, height)
-    middle = (divider.centre(5) + divider.centre(6)) / 2
+    middle = (divider.centre(3) + divider.centre(4)) / 2
     box(cell, "Metal1", middle - 0.4, divider.end("top"), middle + 0.4, height - 0.555)
     via1(cell, middle, height - 0.7)
     port(cell, "vctat", middle - 1.0, height - 2.0, middle + 1.0, height)

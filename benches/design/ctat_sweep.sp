@@ -18,7 +18,7 @@ let vlow_cold = v(vlow)[0]
 let vlow_hot = v(vlow)[29]
 let current_max_ua = vecmax(current_ua)
 let current_27c_ua = current_ua[13] + 0.4*(current_ua[14] - current_ua[13])
-let vbe_27c = v(xgen.ve)[13] + 0.4*(v(xgen.ve)[14] - v(xgen.ve)[13])
+let vgs_27c = v(xgen.vgs)[13] + 0.4*(v(xgen.vgs)[14] - v(xgen.vgs)[13])
 let line_mv_per_v = 1e3*(v(vctat)[13] - v(vlow)[13])/0.08
 echo "vctat_27c = $&vctat_27c"
 echo "vctat_cold = $&vctat_cold"
@@ -28,7 +28,7 @@ echo "vlow_hot = $&vlow_hot"
 echo "slope_mv_per_k = $&slope_mv_per_k"
 echo "current_max_ua = $&current_max_ua"
 echo "current_27c_ua = $&current_27c_ua"
-echo "vbe_27c = $&vbe_27c"
+echo "vgs_27c = $&vgs_27c"
 echo "line_mv_per_v = $&line_mv_per_v"
 .endc
 .end
