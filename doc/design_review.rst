@@ -219,3 +219,141 @@ cases that the benches did not hold. Each case below was reproduced or recompute
        trapezoidal rule.
      - trim_stepped at every corner and trim at the crossings, stepping the code while
        the part runs; trim_edge at ss_cold for the integration stop.
+
+Review of the signed-off IP and of the second phase
+---------------------------------------------------
+
+Once every row of the specification was met on the drawn core, the circuit was read
+again as a designer reads netlists, with simulations on the core's schematic, and run
+in cases that the benches do not hold (RV8 to RV11). The plan's second phase was then
+reviewed by reading and checked against the netlists (LR1 to LR5). Each case below was
+reproduced or recomputed.
+
+Only LR5 is fixed. The other rows are open and belong to later work: the large-signal
+drive and protection work, the 0.9 V level and the noise stretch row. Their Covered by
+column names the bench that must cover each once that work lands, and a bench that does
+not exist yet says so. Until the noise work, the noise bench still prints its figure at
+tt as before, as a stretch row that gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV8
+     - The falling 1 us supply edge at ss_cold, 0.1 mA and 100 pF gives -160.5 and
+       +93.6 mV on the schematic. The push-pull stage copies the two halves of the
+       pair, so the net gate current never exceeds the tail (2.95 uA from MT and
+       1.33 uA from the adaptive copy MA at tt, no load) against 8.4 pF on the gate,
+       about 0.5 V/us. MA takes its gate from the pass gate and shrinks on a falling
+       supply. The analysis behind line_step_deviation's out_of_reach is therefore
+       partly wrong. A pull-down coupled to VDD through a common-gate stage gave -42.0
+       and +79.3 mV on the same edge, but cut the DC loop gain at ff_hot from 62.5 to
+       49.6 dB.
+     - high
+     - Open, for the large-signal drive and protection work. Gate drive that grows
+       with the need (the coupled pull-down with a longer or cascoded device, or
+       adaptive biasing from the pair's imbalance), so that the row is met without
+       out_of_reach.
+     - line_step at every corner; loop; dropout and trimmed for the loop gain.
+   * - RV9
+     - There is no current limit. A 1 ohm short on VOUT at tt draws 92 mA from VDD
+       for as long as it lasts (113 mA at ff_hot, 22 mA at ss_cold). On its release
+       VOUT overshoots to 1.91 V, 60 % above its value (2.21 V at ff_hot), because the
+       amplifier winds the gate fully down during the short.
+     - high
+     - Open, for the large-signal drive and protection work. A current limit from a
+       replica of the pass device, between 10 and 30 mA at every corner, and an
+       overload restart as in LR1.
+     - A new overload bench at every corner (not built yet): a short and its release,
+       and a load beyond the limit, with rows on the current, the overshoot of the
+       recovery and its settling.
+   * - RV10
+     - The output bleed (XRB0 to XRB3, 57.6 uA) is 61 % of the 95 uA quiescent current
+       at tt and serves only the no-load output pole. MS into MSH burns 1.0 uA at all
+       times.
+     - medium
+     - Open, for the large-signal drive and protection work. A Miller zero that
+       follows the load (LR2) lets the bleed fall to about 20 uA. Design target Iq at
+       or below 60 uA at tt.
+     - iq; loop and loop_schematic at every corner.
+   * - RV11
+     - The least phase margin, 47.2 degrees at ff_hot with no load, is set by the
+       output pole (0.7 to 0.9 MHz) against a 460 to 500 kHz crossover, and CP1 and
+       CP2 (7 pF on p1) add a pole near 1.5 MHz. A fixed 20.8 kΩ Miller zero gave 80.1
+       and 70.3 degrees at no load, but at ff_hot, 5 mA and code 15 the loop stayed
+       above unity from 1 to 10 MHz and crossed at 17 to 20 MHz beyond -180 degrees.
+     - medium
+     - Open, for the large-signal drive and protection work. A zero that tracks 1/gm
+       of the pass device, from a triode device in series with the Miller capacitors
+       biased as in LR2. Design target 55 degrees at every load, code and
+       capacitance.
+     - loop and loop_schematic at every corner, at 0, 0.1 and 5 mA and codes 0, 8
+       and 15.
+   * - LR1
+     - An overload restart that compares the output with half of its final target
+       holds the part off at power-up. With the soft-started reference at zero the
+       loop leaves the output near R2·IPTAT plus the soft-start device's offset,
+       0.50 V at tt and 0.39 V at ss_cold, below 0.60 V. The same holds after every
+       short, and at 0.9 V (0.34 against 0.45 V).
+     - high
+     - Open, for the large-signal drive and protection work. The restart is armed
+       only after a finished start-up (soft start at its clamp), acts once, and
+       compares the output with half of the soft-started reference.
+     - startup at every corner, at both levels once the 0.9 V level exists; the
+       overload bench's short and release at every corner.
+   * - LR2
+     - A load-tracking zero device in series with the Miller capacitors carries no DC
+       current. With its gate on the pass gate its source-gate voltage is 0 or
+       negative (-1.1 V at tt, 3.3 V and 5 mA), so it never conducts, the Miller
+       capacitors open, and the phase margin rows fail once the bleed is cut.
+     - high
+     - Open, for the large-signal drive and protection work. The device's gate is
+       biased from a replica of the pass current referenced to VOUT, and the bleed
+       stays until 55 degrees is shown at every load, code, capacitance and corner.
+     - loop and loop_schematic at every corner; iq.
+   * - LR3
+     - The loop start-up lets go through MSH, an hv NMOS with its gate on VOUT. At
+       0.9 V, ss and -40 C its threshold (about 0.87 V) leaves 30 mV of drive, so
+       about 1.9 uA of start-up pull-down stays on the gate while the output
+       regulates, against a no-load tail of about 2.8 uA. The output settles about
+       40 mV high, outside ±22.5 mV, and the trim at 27 C sees none of it.
+     - medium
+     - Open, for the large-signal drive and protection work and the 0.9 V level. The
+       start-up lets go when the soft start reaches its clamp and stays released
+       until the next power-up. Its pull-down carries no more than 50 nA once the
+       output regulates.
+     - startup at ss_cold at both levels, with a new figure of the start-up
+       pull-down's current while the output regulates.
+   * - LR4
+     - Two of the plan's noise levers fail. Cutting R2·IPTAT by 20 % leaves about
+       250 ppm/C against the 150 ppm/C row. More degeneration costs headroom that the
+       0.9 V level removes (about 78 mV per sink unit at 105 C and about 130 mV for
+       saturation, against 0.21 V at the force tap). With the mirror silent, the pair
+       (78 uV) and the degeneration (59 uV) still give 98 uV.
+     - medium (stretch)
+     - Open, for the noise stretch row once the topology is final. The share lever is
+       dropped. The pair, the CTAT generator and the mirror get gate area, and the
+       sink's gate line a filter that is bypassed at power-up.
+     - noise at tt with its ranking; trimmed and tc after each change; a headroom
+       figure of the sink at 0.9 V and 105 C.
+   * - LR5
+     - The CTAT generator held a pnpMPA emitter (VCTAT = VBE/2). The specification
+       asks for a threshold-referenced generator and lists sg13_hv MOS, rhigh or rppd
+       and cap_cmim as the devices. The kit gives pnpMPA no mismatch, so the accuracy
+       rows' samples carried none from the generator. The plan's 0.9 V section was
+       written on that device.
+     - high
+     - Fixed. The threshold-referenced generator is restored: an hv NMOS diode fed
+       from VOUT through rppd units, with VCTAT at 7/10 of its VGS from an rhigh
+       divider. core_function, the locked row that the bipolar device was chosen for,
+       is not eased and gets recorded attempts within the technique. The 0.9 V level
+       scales the MOS generator's divider.
+     - trimmed, trim and tc at every corner, with the generator's mismatch in the
+       samples; core at every corner (signoff/rail_core.toml);
+       tests/test_device_list.py, which fails on any device outside the
+       specification's list in the product netlists.
