@@ -206,11 +206,11 @@ def draw_error_amp(layout):
 
     # place the NMOS mirrors, each A B B A, between substrate ties
     y0 = 4.0
-    for x in (13.5, 29.0, 44.5):
+    for x in (13.5, 36.5, 59.5):
         device(cell, "ptap1", x, y0, w="0.78u", l="40u")
         via1(cell, x + 0.39, 6.0)
-    mn1, mn1o = mirror(cell, "nmosHV", 40, 2, 1, 16.0, y0)
-    mn2, mn2o = mirror(cell, "nmosHV", 40, 2, 1, 31.5, y0)
+    mn1, mn1o = mirror(cell, "nmosHV", 40, 4, 1, 16.0, y0)
+    mn2, mn2o = mirror(cell, "nmosHV", 40, 4, 1, 39.0, y0)
 
     # route the mirrors
     for mos in mn1 + mn1o + mn2 + mn2o:
@@ -225,7 +225,7 @@ def draw_error_amp(layout):
         mos.tap(1, 26.0)
     gang(mn1 + mn1o, 14.0)
     gang(mn2 + mn2o, 20.0)
-    reach(cell, "vss", 6.0, 44.89)
+    reach(cell, "vss", 6.0, 59.89)
     reach(cell, "n1", 14.0, mn1[1].stripe(1))
     reach(cell, "n2", 20.0, mn2[1].stripe(1))
     reach(cell, "p1", 26.0, mn2o[1].stripe(1))

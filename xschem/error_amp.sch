@@ -88,25 +88,25 @@ C {lab_pin.sym} 620 230 0 0 {name=l47 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 620 200 0 0 {name=l48 sig_type=std_logic lab=tail}
 T {matches M1A} 650 175 0 0 0.2 0.2 {}
 T {mirrors and push-pull output} 0 320 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=MN1 l=2u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=MN1 l=4u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l49 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 420 0 0 {name=l50 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 450 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 420 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {80u for matching, low vgs keeps the pair in saturation at ff 105 C} 50 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 420 0 0 {name=MN1O l=2u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 420 0 0 {name=MN1O l=4u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 0 {name=l53 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 180 420 0 0 {name=l54 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 220 450 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 420 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {pull-down, 1:1} 250 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MN2 l=2u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MN2 l=4u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 390 0 0 {name=l57 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 380 420 0 0 {name=l58 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 450 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 420 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {matches MN1} 450 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 420 0 0 {name=MN2O l=2u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 420 0 0 {name=MN2O l=4u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 0 {name=l61 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 580 420 0 0 {name=l62 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 620 450 0 0 {name=l63 sig_type=std_logic lab=vss}
