@@ -1,5 +1,6 @@
 # PTAT source and CTAT generator layouts
 import os
+import re
 import sys
 
 import pya
@@ -113,32 +114,52 @@ class Mos:
 # A row of upright resistor units, 1 um wide
 class Resistors:
     def __init__(self, cell, model, count, length, x, y, pitch=2.0):
-        self.cell, self.x, self.y, self.length, self.pitch = cell, x, y, length, pitch
-        for i in range(count):
-            device(cell, model, x + i * pitch, y, w="1u", l=f"{length:g}u", b="0")
+        self.cell, self.x, self.y, self.pitch = cell, x, y, pitch
+        self.lengths = list(length) if isinstance(length, (list, tuple)) else [length] * count
+        for i, unit in enumerate(self.lengths):
+            device(cell, model, x + i * pitch, y, w="1u", l=f"{unit:g}u", b="0")
 
     def centre(self, i):
         return self.x + i * self.pitch + 0.5
 
-    def end(self, side):
-        return self.y - 0.28 if side == "bottom" else self.y + self.length + 0.28
+    def end(self, side, i=None):
+        if side == "bottom":
+            return self.y - 0.28
+        return self.y + (max(self.lengths) if i is None else self.lengths[i]) + 0.28
 
+    # Joins two heads; a shorter unit rises to the taller one's head.
     def join(self, i, k, side):
-        y = self.end(side)
+        y = self.end(side) if side == "bottom" else max(self.end(side, i), self.end(side, k))
         box(self.cell, "Metal1", self.centre(min(i, k)) - 0.48, y - 0.13, self.centre(max(i, k)) + 0.48, y + 0.13)
+        if side == "top":
+            for unit in (i, k):
+                if self.end(side, unit) < y:
+                    box(self.cell, "Metal1", self.centre(unit) - 0.4, self.end(side, unit) - 0.13,
+                        self.centre(unit) + 0.4, y + 0.13)
 
     def lead(self, i, side, to_y, via=False):
         x = self.centre(i)
+        start = self.end(side, i)
         if via:
             via1(self.cell, x, to_y)
-            to_y += 0.145 if to_y > self.end(side) else -0.145
-        box(self.cell, "Metal1", x - 0.4, self.end(side), x + 0.4, to_y)
+            to_y += 0.145 if to_y > start else -0.145
+        box(self.cell, "Metal1", x - 0.4, start, x + 0.4, to_y)
 
 
 def load_kit():
     root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
     sys.path[:0] = [root, os.path.join(root, "pycell4klayout-api/source/python")]
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+
+def divider_lengths():
+    """Lengths in um of the rhigh divider units RV1 to RV10, from the schematic."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "xschem", "ctat_gen.sch")
+    with open(path) as sheet:
+        found = dict(re.findall(r"\{name=RV(\d+) w=1e-6 l=([0-9.]+)e-6 model=rhigh", sheet.read()))
+    if sorted(found, key=int) != [str(unit) for unit in range(1, 11)]:
+        raise SystemExit(f"{path}: expected divider units RV1 to RV10, found {sorted(found, key=int)}")
+    return [float(found[str(unit)]) for unit in range(1, 11)]
 
 
 def draw_ctat_gen(layout):
@@ -166,7 +187,8 @@ def draw_ctat_gen(layout):
     # place the resistor rows
     base = diode.top + 3.5
     feedback = Resistors(cell, "rppd", 11, 80, 2.5, base)
-    divider = Resistors(cell, "rhigh", 12, 60, 25.0, base)
+    units = divider_lengths()
+    divider = Resistors(cell, "rhigh", 12, [max(units)] + units + [max(units)], 25.0, base)
 
     # join the rppd string
     for i in (1, 3, 5, 7):
@@ -248,6 +270,7 @@ def draw_ptat_source(layout):
     cascode2 = Mos(cell, "nmosHV", 200, 0.5, 10, 201.2, y)
     cascode1 = Mos(cell, "nmosHV", 200, 0.5, 10, 212.4, y)
     detector = Mos(cell, "nmosHV", 40, 4, 2, 223.6, y)
+    curvature = Mos(cell, "nmosHV", 120, 4, 6, 240.0, y)
 
     # route the output row
     for part in (copy1, copy2, detector):
@@ -266,6 +289,9 @@ def draw_ptat_source(layout):
     copy2.tap(1, y + 16.5)
     cascode3.tap(0, y + 16.5)
     copy1.tap(1, y + 18.0)
+    curvature.gate(curvature.x - 1.0, y + 18.0)
+    curvature.tap(0, y + 4.5)
+    curvature.tap(1, y + 18.0)
     track(cell, y + 1.5, left["so1"], copy1.right)
     track(cell, y + 3.0, left["so2"], copy2.right)
     track(cell, y + 4.5, detector.x, right["vss"])
@@ -277,7 +303,7 @@ def draw_ptat_source(layout):
     track(cell, y + 13.5, cascode3.x, width - 0.19)
     track(cell, y + 15.0, cascode2.x, right["vp"])
     track(cell, y + 16.5, copy2.x + 4.5, cascode3.right)
-    track(cell, y + 18.0, 0.19, copy1.right)
+    track(cell, y + 18.0, 0.19, curvature.right)
 
     # place the resistor row
     resistors = Resistors(cell, "rppd", 26, 20, 12.0, low)

@@ -209,6 +209,13 @@ C {sg13g2_pr/rppd.sym} 1920 370 0 0 {name=RD6 w=1e-6 l=20e-6 model=rppd body=vss
 C {lab_pin.sym} 1920 340 0 1 {name=l117 lab=d3}
 C {lab_pin.sym} 1920 400 0 1 {name=l118 lab=vss}
 T {ladder unit} 1970 360 0 0 0.2 0.2 {}
+T {curvature diode} 1900 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 750 0 0 {name=MNQ l=4u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 720 0 1 {name=l901 lab=iptat}
+C {lab_pin.sym} 1880 750 0 0 {name=l902 lab=iptat}
+C {lab_pin.sym} 1920 780 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 1920 750 0 1 {name=l904 lab=vss}
+T {deep weak inversion at the tap voltage: its current grows about e-fold per 40 K and lifts both ends of the output's curve} 1970 730 0 0 0.2 0.2 {}
 T {amplifier bias sink} 2400 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -50 0 0 {name=MNC3 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -80 0 1 {name=l119 lab=ib_amp}
