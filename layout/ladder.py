@@ -10,7 +10,7 @@ import pya
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "xschem", "trim_ladder.sch")
-UNIT_LENGTH, UNITS = 20.0, 31
+UNITS = 31
 
 GATPOLY, CONT, METAL1, METAL2, VIA1 = (5, 0), (6, 0), (8, 0), (10, 0), (19, 0)
 NWELL, THICKGATEOX, METAL5, TOPMETAL1 = (31, 0), (44, 0), (67, 0), (126, 0)
@@ -132,24 +132,29 @@ def draw_pass_device(layout):
 
 
 def ladder_pieces():
-    """(vout end piece, tap pieces, vss end piece) in um, from the generated schematic."""
+    """(unit length, vout end piece, tap pieces, vss end piece) in um, from the generated schematic."""
     with open(SCHEMATIC) as sheet:
         lengths = [float(length) for length in re.findall(r"\{name=R\d+ w=1e-6 l=([0-9.]+)e-6 model=rppd", sheet.read())]
-    pieces = [length for length in lengths if length != UNIT_LENGTH]
-    if lengths.count(UNIT_LENGTH) != UNITS or len(pieces) != 17:
+    if not lengths:
+        raise SystemExit(f"{SCHEMATIC}: no rppd pieces found")
+    unit = max(set(lengths), key=lengths.count)
+    pieces = [length for length in lengths if length != unit]
+
+    # The end pieces stand under the unit row, so each must be shorter than a unit.
+    if lengths.count(unit) != UNITS or len(pieces) != 17 or max(pieces[0], pieces[-1]) >= unit:
         raise SystemExit(f"{SCHEMATIC}: expected {UNITS} units and 17 shorter pieces, found "
-                         f"{lengths.count(UNIT_LENGTH)} and {len(pieces)}")
-    return pieces[0], pieces[1:-1], pieces[-1]
+                         f"{lengths.count(unit)} units of {unit:g} um and {len(pieces)} pieces")
+    return unit, pieces[0], pieces[1:-1], pieces[-1]
 
 
 def draw_trim_ladder(layout):
     cell = layout.create_cell("trim_ladder")
-    vout_end, graded, vss_end = ladder_pieces()
+    unit_length, vout_end, graded, vss_end = ladder_pieces()
     unit_pitch, slot_pitch = 2.0, 3.6
     unit_x0, tap_piece_x0 = 6.6, 14.4
     y_switch, y_long, y_graded, y_unit = 4.6, 3.8, 10.6, 24.0
     channel = {"link_r1": 19.9, "link_r2": 20.9, "r2": 21.9, "r1": 22.9}
-    top_r2, top_r1 = y_unit + 21.1, y_unit + 22.1
+    top_r2, top_r1 = y_unit + unit_length + 1.1, y_unit + unit_length + 2.1
     left_spine, right_spine = 1.9, 70.7
     right = 72.8
 
@@ -174,8 +179,8 @@ def draw_trim_ladder(layout):
     r1_position = {k: 31 - 2 * k for k in range(1, 16)}
     r2_position = {k: 30 - 2 * (k - 32) for k in range(32, 48)}
     for position in range(-1, 32):
-        resistor(unit_x(position), y_unit, UNIT_LENGTH)
-    bottom_head, top_head = y_unit - 0.28, y_unit + 20.28
+        resistor(unit_x(position), y_unit, unit_length)
+    bottom_head, top_head = y_unit - 0.28, y_unit + unit_length + 0.28
 
     # place the graded row: dummy, R2 end piece, R1 end piece, then dummy, tap pieces, dummy
     # The three long pieces stand lower, beside the switches, and sit under the first unit
@@ -303,7 +308,8 @@ def draw_trim_ladder(layout):
     place(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
                               "vt1_columns": 1, "vt1_rows": 1}, cap_x + 33.5, vout_y - 0.25)
     rect(cell, METAL2, cap_x + 33.15, vout_y - 0.55, vout_x, vout_y + 0.05)
-    rect(cell, TOPMETAL1, cap_x + 30.0, cap_y + 30.0, cap_x + 34.32, vout_y + 0.57)
+    # Keep the stub past the plate's top edge and the via's pad, so that a shorter unit row leaves no notch.
+    rect(cell, TOPMETAL1, cap_x + 30.0, min(cap_y + 30.0, vout_y - 1.5), cap_x + 34.32, max(vout_y + 0.57, cap_y + 32.57))
 
     # label the ports
     label(cell, "vout", vout_x - 0.6, vout_y - 0.6, vout_x + 0.6, vout_y + 0.6)

@@ -7,7 +7,8 @@ from pathlib import Path
 # rppd w=1u at tt 27 C, from a kit run (body per um of length, both heads)
 SHEET_OHM_PER_UM = 256.9
 HEAD_OHM = 70.1
-UNIT_LENGTH_UM = 20.0
+# The drawn string holds 31 whole units, and each end piece must be shorter than one.
+UNIT_LENGTH_UM = 19.6
 CODES = 16
 DEFAULT_CODE = 8
 
@@ -26,12 +27,15 @@ def output(r2, total, vctat, iptat, line=0.0, nominal=1.2):
     return (gain * (vctat - line * nominal) + r2 * iptat) / (1 - line * gain)
 
 
-def tap_resistances(total, r2_default, vctat, iptat, step, up_step, line):
-    """R2 for every code, graded so that adjacent codes are one step apart (up_step above the default)."""
+def tap_resistances(total, r2_default, vctat, iptat, steps, line):
+    """R2 for every code, graded so that code k and k + 1 are steps[k] apart."""
     target = output(r2_default, total, vctat, iptat, line)
     taps = []
     for code in range(CODES):
-        wanted = target + (code - DEFAULT_CODE) * (up_step if code > DEFAULT_CODE else step)
+        if code < DEFAULT_CODE:
+            wanted = target - sum(steps[code:DEFAULT_CODE])
+        else:
+            wanted = target + sum(steps[DEFAULT_CODE:code])
         low, high = 0.0, total * 0.95
         for _ in range(100):
             middle = 0.5 * (low + high)
@@ -43,11 +47,11 @@ def tap_resistances(total, r2_default, vctat, iptat, step, up_step, line):
     return taps
 
 
-def pieces(ohm):
+def pieces(ohm, unit):
     """Series rppd lengths (um) for one string section: whole units and one shorter piece."""
-    count = max(0, math.floor((ohm - 0.5 * unit_ohm(UNIT_LENGTH_UM)) / unit_ohm(UNIT_LENGTH_UM)))
-    rest = ohm - count * unit_ohm(UNIT_LENGTH_UM)
-    return [UNIT_LENGTH_UM] * count + [round(length_for(rest), 2)]
+    count = max(0, math.floor((ohm - 0.5 * unit_ohm(unit)) / unit_ohm(unit)))
+    rest = ohm - count * unit_ohm(unit)
+    return [unit] * count + [round(length_for(rest), 2)]
 
 
 class Sheet:
@@ -79,7 +83,10 @@ def build(args):
         sheet.add(f"C {{iopin.sym}} -400 {-600 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
     # grade the taps
-    taps = tap_resistances(args.total, args.r2_default, args.vctat, args.iptat, args.step, args.up_step, args.line)
+    steps = [float(step) * 1e-3 for step in args.steps.split(",")]
+    if len(steps) != CODES - 1:
+        raise SystemExit(f"--steps needs {CODES - 1} values, got {len(steps)}")
+    taps = tap_resistances(args.total, args.r2_default, args.vctat, args.iptat, steps, args.line)
     sections = [("vout", "tap_0", taps[0])]
     sections += [(f"tap_{code}", f"tap_{code + 1}", taps[code + 1] - taps[code]) for code in range(CODES - 1)]
     sections += [(f"tap_{CODES - 1}", "vss", args.total - taps[-1])]
@@ -87,7 +94,7 @@ def build(args):
     # draw the string
     resistor, x = 0, 0
     for top, bottom, ohm in sections:
-        lengths = pieces(ohm)
+        lengths = pieces(ohm, args.unit_length)
         for index, length in enumerate(lengths):
             resistor += 1
             upper = top if index == 0 else f"{top}_{bottom}_{index}"
@@ -119,17 +126,19 @@ def build(args):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--total", type=float, default=187.0e3, help="string resistance, ohm")
-    parser.add_argument("--r2-default", type=float, default=91.69e3, help="R2 at the default code, ohm")
-    parser.add_argument("--vctat", type=float, default=0.3751, help="VCTAT at tt 27 C and 1.2 V, V")
-    parser.add_argument("--iptat", type=float, default=5.062e-6, help="IPTAT at tt 27 C, A")
-    parser.add_argument("--line", type=float, default=0.049, help="dVCTAT/dVout, V/V")
-    # The real steps grow towards code 0, where VCTAT's feed has the least headroom. With
-    # 17.5 mV the step from code 0 was 19.85 mV at ff, -40 C and 3.6 V.
-    parser.add_argument("--step", type=float, default=17.2e-3, help="output step per code at and below the default, V")
-    # Seven steps above the default code must span 10 %. At ss, 105 C and 1.6 V the
-    # span was 9.96 % with 17.5 mV, and 9.82 % with 17.8 mV once VCTAT came from an emitter.
-    parser.add_argument("--up-step", type=float, default=18.4e-3, help="output step per code above the default, V")
+    parser.add_argument("--total", type=float, default=182.6e3, help="string resistance, ohm")
+    parser.add_argument("--r2-default", type=float, default=89.3e3, help="R2 at the default code, ohm")
+    parser.add_argument("--vctat", type=float, default=0.3806, help="VCTAT at tt 27 C and 1.2 V, V")
+    parser.add_argument("--iptat", type=float, default=5.0895e-6, help="IPTAT at tt 27 C with the curvature diode, A")
+    parser.add_argument("--line", type=float, default=0.050, help="dVCTAT/dVout, V/V")
+    # Steps in mV from code 0 to 1 up to code 14 to 15, finest where slow parts land
+    # (codes 3 to 8) and between codes 11 and 12, where fast parts land. The real steps
+    # from code 0 grow by about 7 % at ss, 105 C and 1.6 V, so the coarse ones stay
+    # under 18.7 mV, and the span below the default is only 10.0 % at ss_cold with
+    # 121.8 mV in all. Seven steps above the default must span 10 % at ss, 105 C, 1.6 V.
+    parser.add_argument("--steps", default="18.6,18.6,18.6,14.5,13.4,13.4,13.4,13.4,18.97,18.97,18.97,15,18.97,18.97,18.97",
+                        help="output steps between adjacent codes, mV")
+    parser.add_argument("--unit-length", type=float, default=UNIT_LENGTH_UM, help="rppd unit length, um")
     parser.add_argument("--sense-width", type=float, default=2.0, help="um")
     parser.add_argument("--force-width", type=float, default=4.0, help="um")
     parser.add_argument("--feedforward-side", type=float, default=32.0, help="um, about 1.5 pF")
