@@ -60,8 +60,11 @@ def other_supply(vdd):
     return vdd + SUPPLY_STEP if vdd + SUPPLY_STEP <= HIGHEST_SUPPLY + 1e-9 else vdd - SUPPLY_STEP
 
 
-def blocks(corner, folder):
-    """CTAT generator, PTAT source and ladder over temperature, as {name: array}."""
+def blocks(corner, folder, output):
+    """CTAT generator, PTAT source and ladder over temperature, as {name: array}.
+
+    The PTAT sources sink from the tap voltage that the IP holds at its own output.
+    """
     vdd, other = corner["vdd"], other_supply(corner["vdd"])
     lines = [f"* model blocks at {corner['name']}", f".include {poweron.environment('SIGNOFF_NETLIST')}", "",
              "* CTAT generators at two feeds, each loaded by the amplifier's input gate"]
@@ -69,11 +72,17 @@ def blocks(corner, folder):
         lines += [f"Vfeed{index} feed{index} 0 {feed}", f"Xctat{index} feed{index} 0 vctat{index} ctat_gen",
                   f"XMinput{index} 0 vctat{index} 0 0 sg13_hv_pmos w=40u l=2u ng=1 m=1"]
 
-    # PTAT sources, each sinking from a node held at VCTAT and biasing an amplifier diode
-    lines += ["", "* PTAT sources at two supplies, sinking from a node held at VCTAT"]
+    # PTAT sources, each biasing an amplifier diode and sinking through a force switch
+    # from a node held at VCTAT of a generator fed at the IP's own output. The curvature
+    # diode in the PTAT source takes its exponential current from the force line's
+    # voltage, so a few millivolts of tap or switch drop move the PTAT term's slope.
+    lines += ["", "* PTAT sources at two supplies, sinking through a force switch from VCTAT at the output",
+              f"Vfeedtap feedtap 0 {output:.6f}", "Xctattap feedtap 0 vctattap ctat_gen",
+              "XMinputtap 0 vctattap 0 0 sg13_hv_pmos w=40u l=2u ng=1 m=1"]
     for index, supply in enumerate((vdd, other)):
         lines += [f"Vsupply{index} vdd{index} 0 {supply}", f"Xptat{index} vdd{index} 0 iptat{index} ibamp{index} ptat_source",
-                  f"Ehold{index} hold{index} 0 vctat0 0 1", f"Vsink{index} hold{index} iptat{index} 0",
+                  f"Ehold{index} hold{index} 0 vctattap 0 1", f"Vsink{index} hold{index} held{index} 0",
+                  f"XMforce{index} held{index} vdd{index} iptat{index} 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1",
                   f"XMbias{index} ampbias{index} ampbias{index} vdd{index} vdd{index} sg13_hv_pmos w=20u l=2u ng=1 m=1",
                   f"Vibamp{index} ampbias{index} ibamp{index} 0",
                   f".nodeset v(xptat{index}.vg)=0.65 v(xptat{index}.vgc)=0.85 v(xptat{index}.vp)={supply - 0.9:.3f} "
@@ -413,10 +422,11 @@ def main():
     folder = Path(poweron.environment("SIGNOFF_DIR"))
     print(f"model at {corner['name']}: {corner['vdd']} V, {corner['temp']} C, code {CODE}", flush=True)
 
-    # simulate the blocks and the whole-IP terms
-    block = blocks(corner, folder)
+    # simulate the whole-IP terms, then the blocks at the IP's output
     print(f"whole-IP terms at {corner['temp']} C", flush=True)
     terms = held_terms(corner, folder)
+    output = next(vout for level, load, vout, *_ in terms if level == corner["vdd"] and load == rail.TRIM_LOAD)
+    block = blocks(corner, folder, output)
     ripples = {load: ripple_curve(corner, folder, load) for load in (HEAVY_LOAD, LIGHT_LOAD)}
 
     # fit and write the parameters
