@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before the transistor design, each time by reading the
-requirements and the plan and working concrete cases through them. No simulator was
-used in the reviews. The table keeps each failing case that held, the fix taken, and
+requirements and the plan and working concrete cases through them, with no simulator.
+The later reviews of the built circuit ran cases on the core's schematic, and the
+review of the second-phase plan was by reading. The table keeps each failing case that held, the fix taken, and
 the bench or run that covers it. A bench named here runs in CI through ``signoff run``
 unless the row says otherwise.
 
@@ -194,8 +195,10 @@ cases that the benches did not hold. Each case below was reproduced or recompute
      - Two attempts are recorded in the design notes. The ladder was re-centred, and
        the amplifier's gain was tried four ways and not kept. The CTAT generator's
        change to half of a bipolar emitter's VBE, made for the drawn core, then halved
-       the drift after trim, and the row is met at every corner (1.1758 V at tt,
-       mean - 3 sigma).
+       the drift after trim. With the threshold-referenced generator restored (LR5),
+       finer steps where slow parts land, longer NMOS mirrors in the amplifier and a
+       curvature diode in the PTAT source meet it again (design notes, Accuracy after
+       trim).
      - trimmed at every corner with 20 samples.
    * - RV6
      - The noise bench ranked devices by ngspice's per-instance totals, which are
@@ -349,7 +352,7 @@ tt as before, as a stretch row that gates nothing.
        written on that device.
      - high
      - Fixed. The threshold-referenced generator is restored: an hv NMOS diode fed
-       from VOUT through rppd units, with VCTAT at 7/10 of its VGS from an rhigh
+       from VOUT through rppd units, with VCTAT at 0.71 of its VGS from an rhigh
        divider. core_function, the locked row that the bipolar device was chosen for,
        is not eased and gets recorded attempts within the technique. The 0.9 V level
        scales the MOS generator's divider.

@@ -4,7 +4,7 @@ cuneo-rail is a buffered 1.20 V reference on IHP SG13G2 for the synthesizer supp
 
     Vout = (1 + R2/R1)·VCTAT + R2·IPTAT
 
-where a CTAT generator referenced to a bipolar emitter, supplied from the output, holds the error amplifier's inverting input, and a weak-inversion PTAT source sinks its current at the selected ladder tap and also biases the amplifier. R1‖R2 sets the temperature coefficient and R2 the level. A 4-bit trim moves the tap along one resistor string in graded steps of about 17.2 mV at and below code 8 and 18.4 mV above it. The error amplifier is a current-mirror OTA with a push-pull output referenced to VDD, Miller-compensated across a PMOS pass device, with a 200 pF on-chip output capacitor. The technique follows the buffered PTAT-plus-CTAT reference letter (section "Proposed architecture").
+where a threshold-referenced CTAT generator (0.710 of the gate-source voltage of an hv NMOS diode in weak inversion), supplied from the output, holds the error amplifier's inverting input, and a weak-inversion PTAT source sinks its current at the selected ladder tap and also biases the amplifier. A diode-connected NMOS on that tap adds a current that grows exponentially with temperature and takes out most of the output's curvature. R1‖R2 sets the temperature coefficient and R2 the level. A 4-bit trim moves the tap along one resistor string in graded steps: 13.4 mV from code 4 to code 8 and 15 mV from code 11 to code 12, where most slow and fast parts land, and up to 19 mV elsewhere. The error amplifier is a current-mirror OTA with a push-pull output referenced to VDD, Miller-compensated across a PMOS pass device, with a 200 pF on-chip output capacitor. The technique follows the buffered PTAT-plus-CTAT reference letter (section "Proposed architecture").
 
 The core (rail_core) is drawn and extracted. It holds the five analog blocks inside the frame below. The output capacitor, the level shifters and the trim logic sit outside it and are simulated as schematics.
 

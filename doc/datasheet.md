@@ -4,7 +4,7 @@ cuneo-rail is a buffered 1.20 V reference for IHP SG13G2. It sources 0 to 5 mA s
 
     VOUT = (1 + R2/R1)·VCTAT + R2·IPTAT
 
-where VCTAT is half the base-emitter voltage of a pnpMPA emitter, supplied from the output, and IPTAT is the current of a weak-inversion PTAT source, sunk at the selected tap of a resistor ladder. R1‖R2 sets the temperature coefficient and R2 the level. An error amplifier with a push-pull output drives a PMOS pass device, and 200 pF on chip hold the output. A 4-bit trim on pins moves the tap in steps of about 17 to 18 mV.
+where VCTAT is a fixed fraction (0.710) of the gate-source voltage of an hv NMOS diode, supplied from the output, and IPTAT is the current of a weak-inversion PTAT source, sunk at the selected tap of a resistor ladder together with the small current of a curvature diode. R1‖R2 sets the temperature coefficient and R2 the level. An error amplifier with a push-pull output drives a PMOS pass device, and 200 pF on chip hold the output. A 4-bit trim on pins moves the tap in steps of 13 to 19 mV.
 
 ## Pins
 
@@ -31,7 +31,7 @@ where VCTAT is half the base-emitter voltage of a pnpMPA emitter, supplied from 
 
 Connect the VCO and divider to VOUT directly. The 200 pF on chip are the output capacitor, and the loop is stable with up to 100 pF more. Don't add more than that, because the output pole at no load then moves towards the loop's crossover.
 
-Trim once at 27 C and the supply of your application, with a load near 2.5 mA, to the code whose output is nearest to 1.20 V. The codes are graded for about 17.2 mV a step at and below code 8 and 18.4 mV above it, so code 0 gives about 1.06 V and code 15 about 1.33 V on a typical part (model, typical parameter set, doc/model_records.md). With RST_N low, or with DVDD absent, the IP runs at code 8. You can change the code while the part runs: the benches drive the codes 0 to 15 one after another through 1 kΩ and read each output after 20 us.
+Trim once at 27 C and the supply of your application, with a load near 2.5 mA, to the code whose output is nearest to 1.20 V. The codes are graded for 13.4 mV a step from code 4 to code 8 and 15 mV from code 11 to code 12, where most slow and fast parts land, and for 14.5 to 19 mV elsewhere, so code 0 gives about 1.08 V and code 15 about 1.33 V on a typical part (model, typical parameter set, doc/model_records.md). With RST_N low, or with DVDD absent, the IP runs at code 8. You can change the code while the part runs: the benches drive the codes 0 to 15 one after another through 1 kΩ and read each output after 20 us.
 
 The IP starts by itself from a supply ramp and recovers from a dip of the supply to 1.0 V, at codes 8, 0 and 15 (start-up bench). Its start-up and hold-off circuits act only while the amplifier is unbiased or the supply comes within a few tenths of a volt of the output, and carry only leakage, in the picoampere range, while the output regulates (doc/design_notes.md, Error amplifier and pass device).
 
@@ -157,4 +157,4 @@ One row is not met. The output's deviation after a supply edge misses its 100 mV
 
 The noise figure, 156.2 uVrms from 10 Hz to 100 kHz at tt, is an estimate from ngspice's .noise on the extracted core at 5 mA, and it misses the stretch goal of 80 uVrms. ngspice has no periodic noise analysis, and the trim logic is static in use. The largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking).
 
-The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the 20 mismatch samples of the accuracy rows carry no spread from the emitter. The decoder's routed layout has no violation in the router's own count. The flow's `make drc`, run once outside CI, listed 15 items, each a die-wide density or fill rule, because a block this small carries no metal fill. The kit's full KLayout DRC without the density rules, also run once outside CI, found no error. The flow's LVS is not used. A second output level of 0.9 V, selected by the trim pins, is not built yet.
+The untrimmed output of the drawn core at tap 8 moves with the threshold's process shift and misses its own row (core_function) at ss_cold and ff_hot. The row stands in signoff/pending, and every accuracy row after one trim is met. The decoder's routed layout has no violation in the router's own count. The flow's `make drc`, run once outside CI, listed 15 items, each a die-wide density or fill rule, because a block this small carries no metal fill. The kit's full KLayout DRC without the density rules, also run once outside CI, found no error. The flow's LVS is not used. A second output level of 0.9 V, selected by the trim pins, is not built yet.
