@@ -133,10 +133,11 @@ def main():
     parser.add_argument("--line", type=float, default=0.050, help="dVCTAT/dVout, V/V")
     # Steps in mV from code 0 to 1 up to code 14 to 15, finest where slow parts land
     # (codes 3 to 8) and between codes 11 and 12, where fast parts land. The real steps
-    # from code 0 grow by about 7 % at ss, 105 C and 1.6 V, so the coarse ones stay
-    # under 18.7 mV, and the span below the default is only 10.0 % at ss_cold with
-    # 121.8 mV in all. Seven steps above the default must span 10 % at ss, 105 C, 1.6 V.
-    parser.add_argument("--steps", default="18.6,18.6,18.6,14.5,13.4,13.4,13.4,13.4,18.97,18.97,18.97,15,18.97,18.97,18.97",
+    # from code 0 grow by about 8 % at ss, 105 C and 1.6 V (20.13 mV from 18.6 mV), so
+    # the coarse ones are 18.2 mV, and the span below the default, 10.2 % at ss_cold
+    # with 123.9 mV in all, must not shrink. Seven steps above the default must span
+    # 10 % at ss, 105 C and 1.6 V.
+    parser.add_argument("--steps", default="18.2,18.2,18.2,15.3,13.5,13.5,13.5,13.5,18.97,18.97,18.97,15,18.97,18.97,18.97",
                         help="output steps between adjacent codes, mV")
     parser.add_argument("--unit-length", type=float, default=UNIT_LENGTH_UM, help="rppd unit length, um")
     parser.add_argument("--sense-width", type=float, default=2.0, help="um")
