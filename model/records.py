@@ -143,11 +143,10 @@ def main():
               for label, rejection, low, middle, high, at in rows]
     lines += ["", "The loop, the output pole and the ripple share follow the load through the pass device's current, "
               "fitted at 0.1 and 5 mA. In the model bench's AC runs at tt (`signoff sim signoff/cuneo_rail.toml model "
-              "--corner tt`) the transistors give 41.8 ohm at 100 kHz and 0.1 mA, a largest output impedance of 483.6 ohm "
-              "at 1.26 MHz at that load, and a PSRR at 100 kHz of 25.30 dB at 0.1 mA and 27.46 dB at 5 mA.", "",
+              "--corner tt`) the transistors give a PSRR at 100 kHz of 25.15 dB at 0.1 mA and 27.55 dB at 5 mA.", "",
               "The model holds its output impedance at rout below its loop pole at every load, while the transistors give "
-              "2.39 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 12.9 dB low below about 5 kHz. At 5 mA "
-              "it misses the notch that the transistors' ripple shows near 1 MHz by up to 14.6 dB, and its DC line is "
+              "1.476 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 13.7 dB low at low frequency. At 5 mA "
+              "it misses the notch that the transistors' ripple shows near 1 MHz by up to 18.5 dB, and its DC line is "
               "the same at every load.", "",
              "## Load step", "",
              "The load steps from 0.5 to 5 mA and back with 2 us edges, as in the load_step bench.", "",

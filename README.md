@@ -197,7 +197,7 @@ The model bench (`signoff sim signoff/cuneo_rail.toml model --corner tt`, benche
 |---|---|
 | vctat_0 to vctat_3 | ctat_gen fed at 1.2 V and loaded by an amplifier input gate, -40 to 105 C in 5 C steps, cubic by least squares |
 | feed_slope | The same at 1.1 V feed, mean slope over temperature |
-| iptat_0 to iptat_3 | ptat_source sinking from a node held at VCTAT, with its amplifier bias diode, at the corner's supply |
+| iptat_0 to iptat_3 | ptat_source with its amplifier bias diode, at the corner's supply, sinking through a copy of the force switch from VCTAT of a ctat_gen fed at the whole IP's output at 2.5 mA, because the curvature diode's current follows the force line's voltage |
 | iptat_supply | The same 0.2 V higher (lower at 3.6 V), mean relative slope |
 | r2_0 to r2_15, r1_0 to r1_15 | trim_ladder at each code with 1.2 V across it, from its current and tap voltage, at 27 C |
 | ladder_1, ladder_2 | R2 of code 8 over temperature, quadratic, relative to 27 C |

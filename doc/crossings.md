@@ -13,20 +13,20 @@ The sign-off corners pair slow with cold at low supply and fast with hot at high
 
 ## PTAT source and CTAT generator
 
-Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with its next stage. Rows startup_blocks (settling to 1 %, at most 100 us) and startup_blocks_final_value (at most 1 %). These runs were made on commit 8013c94, where the CTAT generator takes half of a pnpMPA emitter's VBE. The PTAT source has not changed, and its two currents are the same as before the change to the last printed digit. VCTAT now moves with temperature but hardly with process. It is 0.422 V at -40 C, 0.374 V at 27 C and 0.316 V at 105 C, within 0.5 mV between the two crossings at each temperature, and it settles within 0.26 us of the end of the ramp. The latest settling is the PTAT source's at every crossing.
+Bench startup_blocks: each block alone after a 10 us supply ramp, loaded with its next stage. Rows startup_blocks (settling to 1 %, at most 100 us) and startup_blocks_final_value (at most 1 %). These runs were made with the threshold-referenced CTAT generator (VCTAT at 0.710 of an hv NMOS diode's VGS) and the curvature diode in the PTAT source, on the schematic of the final cells (`signoff sim benches/crossings.toml startup_blocks --corner NAME`). VCTAT now moves with process as well as with temperature, from 0.2905 V at ff_hot_low to 0.4535 V at ss_cold_high, and it settles within 0.17 us of the end of the ramp. The IPTAT figure includes the curvature diode's current, which is largest at ff_hot_low (7.187 uA against 6.914 uA of amplifier bias). The latest settling is the PTAT source's at every crossing.
 
 | Corner | IPTAT | Amplifier bias | VCTAT | Latest settling | Final error | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 3.683 uA | 3.672 uA | 0.4223 V | 2.20 us | 0.0001 % | met |
-| ff_hot_low | 6.906 uA | 6.914 uA | 0.3161 V | 0.84 us | 0.0073 % | met |
-| ff_cold_high | 4.540 uA | 4.532 uA | 0.4221 V | 1.62 us | 0.0005 % | met |
-| ss_hot_low | 5.612 uA | 5.615 uA | 0.3165 V | 2.23 us | 0.0001 % | met |
-| tt_rc_wcs | 4.567 uA | 4.564 uA | 0.3741 V | 1.90 us | 0.0001 % | met |
-| tt_rc_bcs | 5.662 uA | 5.658 uA | 0.3739 V | 1.40 us | 0.0000 % | met |
+| ss_cold_high | 3.683 uA | 3.672 uA | 0.4535 V | 2.27 us | 0.0001 % | met |
+| ff_hot_low | 7.187 uA | 6.914 uA | 0.2905 V | 0.85 us | 0.0046 % | met |
+| ff_cold_high | 4.553 uA | 4.532 uA | 0.3958 V | 1.69 us | 0.0003 % | met |
+| ss_hot_low | 5.667 uA | 5.615 uA | 0.3434 V | 2.24 us | 0.0025 % | met |
+| tt_rc_wcs | 4.589 uA | 4.564 uA | 0.3780 V | 1.88 us | 0.0001 % | met |
+| tt_rc_bcs | 5.681 uA | 5.658 uA | 0.3815 V | 1.40 us | 0.0001 % | met |
 
 ## Error amplifier and pass device
 
-Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from an operating point that must regulate with the whole load. Row psrr (at least 20 dB). These runs were made on commit 8013c94. Every operating point regulated with the whole 5 mA. The output at 1.8 V now lies within 1.187 to 1.197 V at every crossing, where it spread from 1.126 to 1.243 V with the earlier CTAT generator, and the rejection has moved by at most 0.4 dB.
+Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from an operating point that must regulate with the whole load. Row psrr (at least 20 dB). These runs were made on commit 8013c94, with the emitter-based CTAT generator and the earlier amplifier mirrors, and were not run again after those changed. Every operating point regulated with the whole 5 mA. At that commit the output at 1.8 V lay within 1.187 to 1.197 V at every crossing, where it spread from 1.126 to 1.243 V with the earlier CTAT generator, and the rejection has moved by at most 0.4 dB.
 
 | Corner | VOUT at 1.8 V | 1.8 V | 2.5 V | 3.6 V | Result |
 |---|---|---|---|---|---|
@@ -39,18 +39,18 @@ Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from a
 
 ## Trim ladder, level shifters and trim logic
 
-Bench trim, which powers up at each code (benches/trim.py), was run again at the six crossings after VCTAT moved to a bipolar emitter and the ladder was re-graded for 17.2 mV steps at and below code 8 and 18.4 mV above it (`signoff sim benches/crossings.toml trim --corner NAME`). Rows trim_step (12 to 20 mV), trim_span_down and trim_span_up (at least 10 %). The output at code 8 now lies within 1.190 to 1.201 V at every crossing. The largest step is the one from code 0 to code 1 at ff_cold_high, 19.41 mV, where it was 19.85 mV with 17.5 mV steps below code 8.
+Bench trim, which powers up at each code (benches/trim.py), was run again at the six crossings with the threshold-referenced CTAT generator and the final ladder (18.2 mV steps from code 0 to code 3, 15.3 mV to code 4, 13.5 mV from code 4 to code 8, 15 mV from code 11 to code 12 and 18.97 mV for the other steps above code 8), `signoff sim benches/crossings.toml trim --corner NAME`. Rows trim_step (12 to 20 mV), trim_span_down and trim_span_up (at least 10 %). The output at code 8 now follows the threshold's process shift, from 1.132 V at ff_cold_high to 1.251 V at ss_cold_high. The largest step is the one from code 0 to code 1 at ss_hot_low, 19.79 mV. With 18.6 mV graded there it was 20.13 mV, above the row, so the three coarse steps are 18.2 mV now. The smallest step is 12.83 mV, a fine step at ff_cold_high, and the smallest span 10.19 % below code 8 at ss_cold_high.
 
 | Corner | Code 0 | Code 8 | Code 15 | Steps | Span below / above code 8 | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 1.05647 V | 1.19453 V | 1.31903 V | 16.85 to 17.96 mV | 11.56 / 10.42 % | met |
-| ff_hot_low | 1.05777 V | 1.19659 V | 1.31959 V | 16.92 to 18.00 mV | 11.60 / 10.28 % | met |
-| ff_cold_high | 1.05471 V | 1.20023 V | 1.32820 V | 17.43 to 19.41 mV | 12.12 / 10.66 % | met |
-| ss_hot_low | 1.05409 V | 1.18986 V | 1.31064 V | 16.58 to 17.63 mV | 11.41 / 10.15 % | met |
-| tt_rc_wcs | 1.05563 V | 1.19181 V | 1.31483 V | 16.69 to 17.80 mV | 11.43 / 10.32 % | met |
-| tt_rc_bcs | 1.06037 V | 1.20095 V | 1.32707 V | 17.16 to 18.26 mV | 11.71 / 10.50 % | met |
+| ss_cold_high | 1.12324 V | 1.25065 V | 1.38281 V | 13.85 to 19.47 mV | 10.19 / 10.57 % | met |
+| ff_hot_low | 1.01371 V | 1.13803 V | 1.26235 V | 13.32 to 18.63 mV | 10.92 / 10.92 % | met |
+| ff_cold_high | 1.01372 V | 1.13159 V | 1.25319 V | 12.83 to 17.93 mV | 10.42 / 10.75 % | met |
+| ss_hot_low | 1.10953 V | 1.24148 V | 1.37050 V | 14.11 to 19.79 mV | 10.63 / 10.39 % | met |
+| tt_rc_wcs | 1.06503 V | 1.18877 V | 1.31523 V | 13.35 to 18.76 mV | 10.41 / 10.64 % | met |
+| tt_rc_bcs | 1.07830 V | 1.20579 V | 1.33605 V | 13.80 to 19.29 mV | 10.57 / 10.80 % | met |
 
-Bench trim_stepped (benches/trim_stepped.py) drives the codes from 0 to 15 onto the pins while the part runs, with 2.5 mA, and reads each code's settled output at the end of its dwell. Row trim_stepped_step (12 to 20 mV). The spans are worked out from the 16 printed outputs in the same way as the trim bench's, against the same 10 % limit. These runs were made on commit 8013c94. Every crossing ran all 15 trim edges under Gear at 200 ns largest steps, so none needed the rerun under the trapezoidal rule, and every code's output moved by less than 1 uV over the last 5 us of its dwell. At every crossing the stepped outputs at codes 0, 8 and 15 and the range of steps are the same as the trim bench's above, to the digits shown. The faults that the first stepped runs found and their mends are described in the design notes, section Trim code changes while the part runs.
+Bench trim_stepped (benches/trim_stepped.py) drives the codes from 0 to 15 onto the pins while the part runs, with 2.5 mA, and reads each code's settled output at the end of its dwell. Row trim_stepped_step (12 to 20 mV). The spans are worked out from the 16 printed outputs in the same way as the trim bench's, against the same 10 % limit. These runs were made on commit 8013c94 and were not run again on the final ladder. Every crossing ran all 15 trim edges under Gear at 200 ns largest steps, so none needed the rerun under the trapezoidal rule, and every code's output moved by less than 1 uV over the last 5 us of its dwell. At every crossing the stepped outputs at codes 0, 8 and 15 and the range of steps are the same as the trim bench's above, to the digits shown. The faults that the first stepped runs found and their mends are described in the design notes, section Trim code changes while the part runs.
 
 | Corner | Code 0 | Code 8 | Code 15 | Steps | Span below / above code 8 | Result |
 |---|---|---|---|---|---|---|

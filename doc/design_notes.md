@@ -184,6 +184,8 @@ Once VCTAT came from the emitter, VCTAT and the output at code 8 no longer moved
 | tt_rc_wcs | 16.69 to 17.80 mV | 11.43 / 10.32 % |
 | tt_rc_bcs | 17.16 to 18.26 mV | 11.71 / 10.50 % |
 
+The table above belongs to the emitter-based generator and its ladder. The ladder is now graded for the threshold-referenced generator (see Accuracy after trim): 18.2 mV from code 0 to code 3, 15.3 mV to code 4, 13.5 mV from code 4 to code 8, 15 mV from code 11 to code 12 and 18.97 mV for the other steps above code 8. The trim bench gives 13.56 to 19.00 mV at tt, 13.81 to 19.41 mV at ss_cold and 13.42 to 18.77 mV at ff_hot, with spans of 10.19 % or more below code 8 and 10.54 % or more above it (`signoff sim signoff/cuneo_rail.toml trim --corner tt`, and likewise), and doc/crossings.md holds the six crossings.
+
 ## Trim code changes while the part runs
 
 The review of the first cut recorded that a code step from 2 to 3 at 2.5 mA stopped 4 ns into its edge at ss_cold ("timestep too small", trouble at node vdd). The same step was first run on the landed circuit from the iq bench's ss_cold run folder, at 2.5 mA, with the pins driven through their 1 kohm: with 10 ns and 1 ns edges under Gear, with 1 ns edges under the trapezoidal rule, at 200 ns largest steps, and with a 0.1 ns edge through 1 ohm. All five ran through, and the output moved from 1.1369 to 1.1548 V within 0.15 us, so the stop itself was not reproduced. The trim bench was then changed to drive the codes from 0 to 15 in one transient while the part runs, and its first run at the crossing of ss, -40 C and 3.6 V (`signoff sim benches/crossings.toml trim --corner ss_cold_high`) gave steps of 0.02 and 60.94 mV. Codes 1 to 3 and 9 to 11 gave the same output. Reading the tap lines showed that no tap was on at codes 1 to 3. The decoder's output had risen only to 0.86 V, and the level shifter's latch had not set.

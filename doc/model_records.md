@@ -8,12 +8,12 @@ These records come from the behavioural model with the typical parameter set (mo
 
 | Load | PSRR at 100 kHz | Zout at 10 Hz | Zout at 100 kHz | Largest Zout | at |
 |---|---|---|---|---|---|
-| 0.1 mA | 24.39 dB | 0.546 ohm | 42.338 ohm | 484.19 ohm | 1.41 MHz |
-| 5 mA | 29.06 dB | 0.546 ohm | 1.166 ohm | 75.42 ohm | 8.91 MHz |
+| 0.1 mA | 23.68 dB | 0.306 ohm | 49.527 ohm | 523.01 ohm | 1.26 MHz |
+| 5 mA | 29.25 dB | 0.306 ohm | 1.244 ohm | 80.66 ohm | 7.94 MHz |
 
-The loop, the output pole and the ripple share follow the load through the pass device's current, fitted at 0.1 and 5 mA. In the model bench's AC runs at tt (`signoff sim signoff/cuneo_rail.toml model --corner tt`) the transistors give 41.8 ohm at 100 kHz and 0.1 mA, a largest output impedance of 483.6 ohm at 1.26 MHz at that load, and a PSRR at 100 kHz of 25.30 dB at 0.1 mA and 27.46 dB at 5 mA.
+The loop, the output pole and the ripple share follow the load through the pass device's current, fitted at 0.1 and 5 mA. In the model bench's AC runs at tt (`signoff sim signoff/cuneo_rail.toml model --corner tt`) the transistors give a PSRR at 100 kHz of 25.15 dB at 0.1 mA and 27.55 dB at 5 mA.
 
-The model holds its output impedance at rout below its loop pole at every load, while the transistors give 2.39 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 12.9 dB low below about 5 kHz. At 5 mA it misses the notch that the transistors' ripple shows near 1 MHz by up to 14.6 dB, and its DC line is the same at every load.
+The model holds its output impedance at rout below its loop pole at every load, while the transistors give 1.476 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 13.7 dB low at low frequency. At 5 mA it misses the notch that the transistors' ripple shows near 1 MHz by up to 18.5 dB, and its DC line is the same at every load.
 
 ## Load step
 
@@ -21,8 +21,8 @@ The load steps from 0.5 to 5 mA and back with 2 us edges, as in the load_step be
 
 | External capacitance | Undershoot |
 |---|---|
-| 0 pF | 31.44 mV |
-| 100 pF | 33.00 mV |
+| 0 pF | 36.02 mV |
+| 100 pF | 37.81 mV |
 
 The load_step row gives 30.39 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`).
 
@@ -32,22 +32,22 @@ The load_step row gives 30.39 mV for the transistors at tt (`signoff sim signoff
 
 | Code | VOUT at 27 C | Lowest | Highest | Box TC |
 |---|---|---|---|---|
-| 0 | 1.0597 V | 1.0586 V | 1.0610 V | 15.3 ppm/C |
-| 1 | 1.0768 V | 1.0762 V | 1.0778 V | 10.4 ppm/C |
-| 2 | 1.0940 V | 1.0937 V | 1.0946 V | 6.1 ppm/C |
-| 3 | 1.1111 V | 1.1111 V | 1.1115 V | 2.5 ppm/C |
-| 4 | 1.1283 V | 1.1282 V | 1.1285 V | 2.0 ppm/C |
-| 5 | 1.1454 V | 1.1453 V | 1.1459 V | 3.8 ppm/C |
-| 6 | 1.1625 V | 1.1623 V | 1.1632 V | 5.4 ppm/C |
-| 7 | 1.1797 V | 1.1793 V | 1.1805 V | 6.6 ppm/C |
-| 8 | 1.1968 V | 1.1964 V | 1.1977 V | 7.4 ppm/C |
-| 9 | 1.2151 V | 1.2147 V | 1.2161 V | 7.8 ppm/C |
-| 10 | 1.2334 V | 1.2330 V | 1.2344 V | 7.8 ppm/C |
-| 11 | 1.2517 V | 1.2514 V | 1.2527 V | 7.3 ppm/C |
-| 12 | 1.2701 V | 1.2697 V | 1.2709 V | 6.5 ppm/C |
-| 13 | 1.2884 V | 1.2881 V | 1.2891 V | 5.3 ppm/C |
-| 14 | 1.3067 V | 1.3065 V | 1.3073 V | 3.8 ppm/C |
-| 15 | 1.3250 V | 1.3249 V | 1.3253 V | 2.2 ppm/C |
+| 0 | 1.0723 V | 1.0682 V | 1.0723 V | 26.6 ppm/C |
+| 1 | 1.0906 V | 1.0861 V | 1.0907 V | 28.9 ppm/C |
+| 2 | 1.1089 V | 1.1040 V | 1.1090 V | 31.0 ppm/C |
+| 3 | 1.1273 V | 1.1220 V | 1.1274 V | 32.8 ppm/C |
+| 4 | 1.1427 V | 1.1372 V | 1.1429 V | 34.1 ppm/C |
+| 5 | 1.1563 V | 1.1506 V | 1.1565 V | 35.1 ppm/C |
+| 6 | 1.1699 V | 1.1640 V | 1.1701 V | 35.9 ppm/C |
+| 7 | 1.1835 V | 1.1775 V | 1.1838 V | 36.5 ppm/C |
+| 8 | 1.1971 V | 1.1910 V | 1.1974 V | 37.0 ppm/C |
+| 9 | 1.2162 V | 1.2099 V | 1.2165 V | 37.3 ppm/C |
+| 10 | 1.2353 V | 1.2289 V | 1.2356 V | 37.3 ppm/C |
+| 11 | 1.2544 V | 1.2480 V | 1.2547 V | 37.1 ppm/C |
+| 12 | 1.2695 V | 1.2631 V | 1.2699 V | 36.6 ppm/C |
+| 13 | 1.2887 V | 1.2823 V | 1.2890 V | 35.8 ppm/C |
+| 14 | 1.3078 V | 1.3015 V | 1.3081 V | 34.8 ppm/C |
+| 15 | 1.3270 V | 1.3207 V | 1.3272 V | 33.6 ppm/C |
 
 ## Failures
 
