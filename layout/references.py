@@ -187,22 +187,31 @@ def draw_ctat_gen(layout):
     # place the resistor rows
     base = diode.top + 3.5
     feedback = Resistors(cell, "rppd", 11, 80, 2.5, base)
+    # Units RV1 to RV3 (above vctat) take the middle of the divider's row and RV4 to
+    # RV10 stand on both sides of them, so that the two parts' centroids lie within
+    # three quarters of a pitch of each other.
     units = divider_lengths()
-    divider = Resistors(cell, "rhigh", 12, [max(units)] + units + [max(units)], 25.0, base)
+    order = [10, 9, 8, 1, 2, 3, 4, 5, 6, 7]
+    at = {unit: index + 1 for index, unit in enumerate(order)}
+    divider = Resistors(cell, "rhigh", 12, [max(units)] + [units[unit - 1] for unit in order] + [max(units)], 25.0, base)
 
     # join the rppd string
     for i in (1, 3, 5, 7):
         feedback.join(i, i + 1, "bottom")
         feedback.join(i + 1, i + 2, "top")
 
-    # join the rhigh string
-    for i in (1, 3, 5, 7, 9):
-        divider.join(i, i + 1, "top")
-    for i in (2, 4, 6, 8):
-        divider.join(i, i + 1, "bottom")
+    # join the rhigh string, and jump from RV7 over the middle to RV8
+    for unit in (1, 3, 5, 9):
+        divider.join(at[unit], at[unit + 1], "top")
+    for unit in (2, 4, 6, 8):
+        divider.join(at[unit], at[unit + 1], "bottom")
+    jump = divider.end("top") + 1.2
+    for unit in (7, 8):
+        divider.lead(at[unit], "top", jump, via=True)
+    track(cell, jump, divider.centre(at[8]), divider.centre(at[7]))
 
     # drop the string ends onto the diode
-    for x in (feedback.centre(9), divider.centre(1)):
+    for x in (feedback.centre(9), divider.centre(at[1])):
         via1(cell, x, feedback.end("bottom"))
         box(cell, "Metal2", x - 0.19, vgs_y, x + 0.19, feedback.end("bottom") + 0.145)
 
@@ -211,14 +220,14 @@ def draw_ctat_gen(layout):
         for i in units:
             row.lead(i, "bottom", top_tie)
             row.lead(i, "top", height - 2.5, via=True)
-    divider.lead(10, "bottom", top_tie)
+    divider.lead(at[10], "bottom", top_tie)
     via1(cell, width - 0.5, height - 2.5)
     track(cell, height - 2.5, feedback.centre(0), width - 0.5)
 
     # label the ports
     feedback.lead(1, "top", height - 0.7, via=True)
     port(cell, "vout", feedback.centre(1) - 1.0, height - 2.0, feedback.centre(1) + 1.0, height)
-    middle = (divider.centre(3) + divider.centre(4)) / 2
+    middle = (divider.centre(at[3]) + divider.centre(at[4])) / 2
     box(cell, "Metal1", middle - 0.4, divider.end("top"), middle + 0.4, height - 0.555)
     via1(cell, middle, height - 0.7)
     port(cell, "vctat", middle - 1.0, height - 2.0, middle + 1.0, height)
