@@ -102,7 +102,7 @@ Every figure in this table comes from the CI sign-off, `.ci/run` on a clean clon
 
 <!-- end of the generated results of rail_core -->
 
-The sign-off of the whole IP ends with SIGNOFF OPEN, because one row stands in signoff/pending: the output's deviation after a supply edge misses its 100 mV on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, with 164.1 mV at ss_cold and 101.4 mV at tt. A falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. Its three recorded attempts are in doc/attempts/, which the row's out_of_reach lists. The noise stretch row is not met (an estimate from .noise), and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The kit's mismatch library gives the CTAT generator's pnpMPA no device mismatch, so the mismatch samples of the accuracy rows carry no spread from the emitter. The 0.9 V second output level is later work and stands in signoff/pending too. The drawn core's own sign-off ends with SIGNOFF PASS. All four planted faults (a substrate tie left out, the Miller capacitance halved, one PTAT unit left open in the schematic, and the reset polarity of the decoder turned round) are caught.
+The sign-off of the whole IP ends with SIGNOFF OPEN, because one row stands in signoff/pending: the output's deviation after a supply edge misses its 100 mV on the falling 1 us edge (2.85 to 2.35 V) at 0.1 mA, with 182.6 mV at ss_cold and 120.4 mV at tt with 100 pF external. A falling supply can only take away the pull-up's own current while the Miller capacitance needs more to follow 0.5 V/us. The amplifier's longer NMOS mirrors, taken for the accuracy after trim, made that edge worse (164.1 mV at ss_cold before). Its three recorded attempts are in doc/attempts/, which the row's out_of_reach lists, and the amplifier's large-signal drive is the next work on it. The drawn core's own sign-off ends with SIGNOFF OPEN as well. Its row core_function holds the untrimmed output at tap 8, which moves with the threshold's process shift, and it is missed at ss_cold and ff_hot. It stands in signoff/pending with three recorded attempts (doc/attempts/core_function_*.md), while every accuracy row after one trim is met. The noise stretch row is not met (an estimate from .noise), and the largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking). The 0.9 V second output level is later work and stands in signoff/pending too. All four planted faults (a substrate tie left out, the Miller capacitance halved, one PTAT unit left open in the schematic, and the reset polarity of the decoder turned round) are caught.
 
 ## Getting started
 
@@ -148,7 +148,7 @@ The leaf schematics were typed out as xschem files by short scripts during the d
 
 ## Layout
 
-`make layout` runs layout/rail_core.py, which places the kit's PCells and joins them with explicit paths, and writes build/gds/rail_core.gds. No GDS is committed. The ladder's R1 and R2 units are interleaved common-centroid with dummies at the ends, the PTAT pair is common-centroid with its single unit at the centre of its eight, and the amplifier's input pair and mirrors are each drawn as A B B A rows. `signoff run signoff/rail_core.toml` runs the kit's DRC, LVS against the leaf netlists and rail_core's level without wire loads (build/lvs/rail_core.spice), and extraction, and then the core's own bench on the extracted netlist. layout/rules.py checks the substrate-tie distance and the wide-metal spacing on the drawn GDS.
+`make layout` runs layout/rail_core.py, which places the kit's PCells and joins them with explicit paths, and writes build/gds/rail_core.gds. No GDS is committed. The ladder's R1 and R2 units are interleaved common-centroid with dummies at the ends, the PTAT pair is common-centroid with its single unit at the centre of its eight, and the amplifier's input pair and mirrors are each drawn as A B B A rows. The CTAT generator's divider is one row of rhigh units with dummies at both ends, its three top units in the middle and its seven bottom units on both sides, and the curvature diode closes the PTAT source's output row. `signoff run signoff/rail_core.toml` runs the kit's DRC, LVS against the leaf netlists and rail_core's level without wire loads (build/lvs/rail_core.spice), and extraction, and then the core's own bench on the extracted netlist. layout/rules.py checks the substrate-tie distance and the wide-metal spacing on the drawn GDS.
 
 ![rail_core layout](doc/rail_core_layout.png)
 

@@ -153,8 +153,8 @@ Its testbench in Icarus walks every TRIM code with RST_N high and low, on the RT
 
 ## Estimates and unmet rows
 
-One row is not met. The output's deviation after a supply edge misses its 100 mV on one edge only, the supply falling by 0.5 V in 1 us (2.85 to 2.35 V) at 0.1 mA: 164.1 mV at ss_cold with 100 pF external (139.1 mV without) and 101.4 mV at tt with 100 pF, while ff_hot gives 72.3 mV. Every 10 us edge between 1.6 and 3.6 V, the rising 1 us edge and every edge at 5 mA stay within 39 mV at every corner, and the output settles to 1 % within 11.3 us of any edge (line_step bench, same run). A falling supply can only take the pull-up's own current (about 1.5 uA) away from the pass device's gate, while the Miller capacitance needs about 4 uA to follow 0.5 V/us, and at -40 C and light load each millivolt of gate lag costs 4 % of the pass current. Three recorded attempts either missed the row or met it only with a phase margin below the specification's 45 degrees (doc/attempts/), and the sign-off lists it as out of reach. If your supply can fall this fast while the load is light, slow its fall. At 5 mA the same edge moves the output by at most 24.7 mV.
+Two rows are not met. The output's deviation after a supply edge misses its 100 mV on one edge only, the supply falling by 0.5 V in 1 us (2.85 to 2.35 V) at 0.1 mA: 182.6 mV at ss_cold with 100 pF external (154.6 mV without) and 120.4 mV at tt with 100 pF (101.7 mV without), while ff_hot gives 87.1 mV. Every 10 us edge between 1.6 and 3.6 V, the rising 1 us edge and every edge at 5 mA stay within 43.3 mV at every corner, and the output settles to 1 % within 11.3 us of any edge (line_step bench, same run). A falling supply can only take the pull-up's own current (about 1.5 uA) away from the pass device's gate, while the Miller capacitance needs about 4 uA to follow 0.5 V/us, and at -40 C and light load each millivolt of gate lag costs 4 % of the pass current. Three recorded attempts either missed the row or met it only with a phase margin below the specification's 45 degrees (doc/attempts/), and the sign-off lists it as out of reach. If your supply can fall this fast while the load is light, slow its fall. At 5 mA the same edge moves the output by at most 24.0 mV.
 
-The noise figure, 156.2 uVrms from 10 Hz to 100 kHz at tt, is an estimate from ngspice's .noise on the extracted core at 5 mA, and it misses the stretch goal of 80 uVrms. ngspice has no periodic noise analysis, and the trim logic is static in use. The largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking).
+The noise figure, 154.3 uVrms from 10 Hz to 100 kHz at tt, is an estimate from ngspice's .noise on the extracted core at 5 mA, and it misses the stretch goal of 80 uVrms. ngspice has no periodic noise analysis, and the trim logic is static in use. The largest contributors are the PTAT source's PMOS mirror and its degeneration resistors (doc/design_notes.md, Noise ranking).
 
-The untrimmed output of the drawn core at tap 8 moves with the threshold's process shift and misses its own row (core_function) at ss_cold and ff_hot. The row stands in signoff/pending, and every accuracy row after one trim is met. The decoder's routed layout has no violation in the router's own count. The flow's `make drc`, run once outside CI, listed 15 items, each a die-wide density or fill rule, because a block this small carries no metal fill. The kit's full KLayout DRC without the density rules, also run once outside CI, found no error. The flow's LVS is not used. A second output level of 0.9 V, selected by the trim pins, is not built yet.
+The other is the drawn core's own row, core_function. The untrimmed output at tap 8 moves with the threshold's process shift and lies at 1.2452 V at ss_cold and 1.1426 V at ff_hot, outside 1.17 to 1.23 V. After one trim every accuracy row is met, so this matters only if you use the part untrimmed. The decoder's routed layout has no violation in the router's own count. The flow's `make drc`, run once outside CI, listed 15 items, each a die-wide density or fill rule, because a block this small carries no metal fill. The kit's full KLayout DRC without the density rules, also run once outside CI, found no error. The flow's LVS is not used. A second output level of 0.9 V, selected by the trim pins, is not built yet.

@@ -264,7 +264,7 @@ The final design's figure at ss_cold is the worse of the two, because the CTAT w
 
 The changed devices are drawn as follows, and DRC and LVS pass.
 
-- The CTAT generator's diode (200u/4u, ng = 10) sits between two substrate ties with its feed string and divider above it, as in the first cut. The divider's units are read from the schematic, so the three shorter top units are drawn at 57.1 um, and a top join between units of different lengths rises to the taller head.
+- The CTAT generator's diode (200u/4u, ng = 10) sits between two substrate ties with its feed string and divider above it, as in the first cut. The divider's units are read from the schematic, so the three shorter top units are drawn at 57.1 um, and a top join between units of different lengths rises to the taller head. The three top units take the middle of the row and the seven bottom units stand on both sides of them, with one Metal2 jump over the middle, so that the two parts' centroids lie within 0.7 of a pitch of each other (3 units against 7 can't share one exactly). The core's figure came out the same to 1 uV as with the units in string order.
 - MNQ (120u/4u, ng = 6) closes the PTAT source's output row on the right, beside the detector, inside the row's thick-oxide region and between its ties. Its gate and drain join the force line's track, which now runs along the whole row.
 - The NMOS mirrors of the error amplifier keep their A B B A halves at 40u/4u each, and their row runs further right.
 - layout/ladder.py reads the unit length from the schematic (19.6 um now), and the MIM plate's TopMetal1 stub reaches past the plate's top edge, so that a shorter unit row leaves no notch.
