@@ -152,7 +152,7 @@ def main():
              "The load steps from 0.5 to 5 mA and back with 2 us edges, as in the load_step bench.", "",
              "| External capacitance | Undershoot |", "|---|---|"]
     lines += [f"| {cap * 1e12:g} pF | {drop * 1e3:.2f} mV |" for cap, drop in steps]
-    lines += ["", "The load_step row gives 30.39 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml "
+    lines += ["", "The load_step row gives 36.14 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml "
               "load_step --corner tt`).", "",
              "## Output at every code over temperature", "",
              "![VOUT at every code (model)](model_codes.png)", "",

@@ -61,9 +61,9 @@ On top of that the trim residue is nearly uniform over a step, because the sampl
 | 1. Steps of 13 mV from code 4 to code 8 | 1.1703 V (16 samples) | 1.1681 V (13 samples) | not run | yes, refined |
 | 2. NMOS mirrors of the amplifier at 80u/4u | 1.1749 V | 1.1723 V | 1.1684 V | yes |
 | 3. Curvature diode MNQ (120u/4u), more CTAT weight | 1.1776 V | 1.1747 V | 1.1692 V | yes, refined |
-| Final: attempt 3 with a 15 mV step between codes 11 and 12 | ⟨TT⟩ | ⟨SS⟩ | ⟨FF⟩ | |
+| Final: attempt 3 with a 15 mV step between codes 11 and 12 and coarse steps of 18.2 mV | 1.1789 V | 1.1737 V | 1.1743 V | |
 
-Every figure is the lowest output at mean - 3 sigma of 20 samples unless the row says otherwise. Attempt 1 ran on the extracted core and its runs were stopped early, once the trend was clear. Attempt 2 ran on the schematic (`signoff sim signoff/cuneo_rail.toml trimmed --corner C --samples 20 --schematic`), and attempt 3 and the final design in the whole sign-off on the extracted core (`signoff run signoff/cuneo_rail.toml`).
+Every figure is the lowest output at mean - 3 sigma of 20 samples unless the row says otherwise. Attempt 1 ran on the extracted core and its runs were stopped early, once the trend was clear. Attempt 2 ran on the schematic (`signoff sim signoff/cuneo_rail.toml trimmed --corner C --samples 20 --schematic`), attempt 3 in the whole sign-off on the extracted core (`signoff run signoff/cuneo_rail.toml` on e3db617), and the final design in the CI sign-off on a clean clone of 6270e96.
 
 Attempt 1 grades the steps finest where slow parts land, since the output's process shift puts ss_cold parts on codes 3 to 5, tt parts on codes 7 to 9 and ff_hot parts on codes 10 to 12. The span below code 8 must still reach 10 % with at most eight steps of 20 mV, so the steps from code 0 to code 3 carry the rest. With 19 mV there, the crossing of ss, 105 C and 1.6 V gave 20.29 mV from code 0 to code 1 (`signoff sim benches/crossings.toml trim --corner ss_hot_low`), because the generator's line sensitivity rises at low output. Those steps are 18.6 mV now. Seven steps above code 8 must also span 10 %, so only one of them can be fine.
 
@@ -256,9 +256,9 @@ The emitter-based generator that met the row is gone, because the pnpMPA device 
 
 | Corner | Restored first cut | Final design |
 |---|---|---|
-| tt | 1.1959 V | ⟨CTT⟩ |
-| ss_cold | 1.2404 V | ⟨CSS⟩ |
-| ff_hot | 1.1344 V | ⟨CFF⟩ |
+| tt | 1.1959 V | 1.1963 V |
+| ss_cold | 1.2404 V | 1.2452 V |
+| ff_hot | 1.1344 V | 1.1426 V |
 
 The final design's figure at ss_cold is the worse of the two, because the CTAT weight went up by about 1 % for the curvature diode and the output's process shift rises with it. The row judges the untrimmed output at tap 8 only. After one trim every corner meets the accuracy rows (see Accuracy after trim).
 

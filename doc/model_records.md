@@ -24,7 +24,7 @@ The load steps from 0.5 to 5 mA and back with 2 us edges, as in the load_step be
 | 0 pF | 36.02 mV |
 | 100 pF | 37.81 mV |
 
-The load_step row gives 30.39 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`).
+The load_step row gives 36.14 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`).
 
 ## Output at every code over temperature
 
