@@ -51,19 +51,19 @@ C {lab_pin.sym} -20 -250 0 0 {name=l23 lab=vgs}
 C {lab_pin.sym} 20 -220 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 20 -250 0 1 {name=l25 lab=vss}
 T {weak inversion for slope; large area for flicker noise} 70 -270 0 0 0.2 0.2 {}
-T {divider, 7/10 of the diode} 600 -350 0 0 0.3 0.3 {}
+T {divider, 0.710 of the diode} 600 -350 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 600 -250 0 0 {name=RV1 w=1e-6 l=57.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -280 0 1 {name=l26 lab=vgs}
 C {lab_pin.sym} 600 -220 0 1 {name=l27 lab=t1}
-T {like units, 0.7 uA} 650 -260 0 0 0.2 0.2 {}
+T {top units shortened for the curvature diode} 650 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 750 -250 0 0 {name=RV2 w=1e-6 l=57.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 750 -280 0 1 {name=l28 lab=t1}
 C {lab_pin.sym} 750 -220 0 1 {name=l29 lab=t2}
-T {like units, 0.7 uA} 800 -260 0 0 0.2 0.2 {}
+T {top units shortened for the curvature diode} 800 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 -250 0 0 {name=RV3 w=1e-6 l=57.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -280 0 1 {name=l30 lab=t2}
 C {lab_pin.sym} 900 -220 0 1 {name=l31 lab=vctat}
-T {like units, 0.7 uA} 950 -260 0 0 0.2 0.2 {}
+T {top units shortened for the curvature diode} 950 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1050 -250 0 0 {name=RV4 w=1e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 -280 0 1 {name=l32 lab=vctat}
 C {lab_pin.sym} 1050 -220 0 1 {name=l33 lab=b1}

@@ -107,7 +107,7 @@ The threshold's process shift moves VCTAT by +27 and -29 mV at 27 C, so the untr
 - The amplifier could hold the pass device off against the loop start-up when the sense input stood above VCTAT at low VOUT. The start-up now mutes the push-pull pull-up until VOUT passes about 0.9 V.
 - The 10 us ramp first overshot by 35 to 41 % at tt and ff_hot, because the gate can't slew with the supply through 8 pF in weak inversion. An RC timer (kn) holds the pass device off while VDD rises faster than about 0.05 V/us.
 - The loop gain at the probe was negative at DC at 0.1 and 5 mA (-1.9e5 at 5 mA, tt, code 0), because the adaptive tail closed a positive loop inside the amplifier. MA adds tail current as the gate falls. The pull-down passes its share on through one NMOS mirror, while the pull-up passes it through MN2O and the 4u/1u mirror MP1/MP1O, whose diode voltage moved with current and shifted both mirror ratios, so more tail current pulled the gate further down. With the amplifier alone at the 5 mA operating point and MA's gate driven on its own, the gain back to the gate was +1.06 (1.0 to 1.4 from 0.1 to 5 mA at every corner). With MA's gate held at 2.168 V, the whole IP gave +1.15e4 at 10 mHz and 73 degrees. MP1 and MP1O are now 64u/1u, so they work in weak inversion and p1 hardly moves, and the NMOS mirrors are 80u/2u, which halves the spread that mirror mismatch adds. The local gain is 0.49 at most over 0 to 5 mA at the three corners on the amplifier's own bench, and 0.88 at most at mean + 3 sigma of 30 mismatch samples. The loop bench gives 58 to 82 degrees at tt and ff_hot (`signoff sim signoff/cuneo_rail.toml loop --corner tt --at iload=0.005`, and likewise for 0 and 0.1 mA and ff_hot). Because the amplifier no longer gains from that loop, VOUT at code 8 falls by 3.8 mV from 0 to 5 mA at tt, where it rose by 0.95 mV before.
-- Headroom at ss, -40 C, 1.6 V and 5 mA (dropout bench seed, code 8, VOUT 1.2405 V): the pass device has 0.36 V across it with 1.28 V of gate drive, so it works in triode, and the gate sits 0.32 V above ground at the bottom of the amplifier's swing. The tail source has 0.27 V, the input pair's margin is 415 mV, the PTAT mirror has 0.16 V and vctat is 0.449 V. The loop still regulates (dropout 0.43 %), but its DC gain there falls to 54 dB at code 0, 44 dB at code 8 and 29 dB at code 15, against 80 dB at tt, and its crossover at code 15 drops to 1.9 MHz (loop bench in the CI sign-off). This is why 5 mA at 1.6 V costs 4 to 9 mV in the accuracy bench, and a larger pass device is the lever for the accuracy row. A pass device twice as wide was later tried and not kept, because it made the falling line step worse (see Design point). After the CTAT generator's change the output at code 8 is 1.1870 V there instead of 1.2405 V, so the pass device has 0.41 V across it, 39 mV above its saturation voltage, while the PTAT mirror is 29 mV and the amplifier's tail 137 mV above theirs (`signoff sim benches/crossings.toml headroom --corner ss_cold`, on the schematic). After the dropout clamp MAS went to 8u/1u, the same run gives the same margins (pass device 39.1 mV, PTAT mirror 29.1 mV, tail 137.3 mV), and MAS, MPU, M2S and MSP each carry under 1 nA there, the resolution of the printout (`signoff sim benches/crossings.toml headroom --corner ss_cold`).
+- Headroom at ss, -40 C, 1.6 V and 5 mA (dropout bench seed, code 8, VOUT 1.2405 V): the pass device has 0.36 V across it with 1.28 V of gate drive, so it works in triode, and the gate sits 0.32 V above ground at the bottom of the amplifier's swing. The tail source has 0.27 V, the input pair's margin is 415 mV, the PTAT mirror has 0.16 V and vctat is 0.449 V. The loop still regulates (dropout 0.43 %), but its DC gain there falls to 54 dB at code 0, 44 dB at code 8 and 29 dB at code 15, against 80 dB at tt, and its crossover at code 15 drops to 1.9 MHz (loop bench in the CI sign-off). This is why 5 mA at 1.6 V costs 4 to 9 mV in the accuracy bench, and a larger pass device is the lever for the accuracy row. A pass device twice as wide was later tried and not kept, because it made the falling line step worse (see Design point). After the CTAT generator's change the output at code 8 is 1.1870 V there instead of 1.2405 V, so the pass device has 0.41 V across it, 39 mV above its saturation voltage, while the PTAT mirror is 29 mV and the amplifier's tail 137 mV above theirs (`signoff sim benches/crossings.toml headroom --corner ss_cold`, on the schematic). After the dropout clamp MAS went to 8u/1u, the same run gives the same margins (pass device 39.1 mV, PTAT mirror 29.1 mV, tail 137.3 mV), and MAS, MPU, M2S and MSP each carry under 1 nA there, the resolution of the printout (`signoff sim benches/crossings.toml headroom --corner ss_cold`). With the threshold-referenced generator, the curvature diode and the longer mirrors, the output at code 8 is 1.2453 V there, so the pass device is 26.2 mV into triode, while the amplifier's tail is 103.8 mV, the pull-down MN1O 153.6 mV, the PTAT mirror 29.1 mV and the input pair 377.1 mV above their saturation voltages. MNQ carries 2 nA at -40 C, and MAS, MSP0 and M2S carry under 1 nA, while MSH still carries 0.73 uA, the start-up release that the large-signal work will change (`signoff sim benches/crossings.toml headroom --corner ss_cold`, on the schematic of 31310ad). A trimmed part at ss_cold runs at codes 4 and 5, near 1.20 V, with more headroom than code 8.
 - The recovery from a dip of VDD to 1.0 V still overshoots (22.8 % at tt in the startup bench, measured from the start of the returning ramp, and 22.0 % after the mirror change above). Attempts so far, each on the amplifier alone unless noted: a rectified boost of the tail by 0.8·(I2 - I1) gave 10.7 % at tt; a capacitive VDD-rate detector driving the timer was too slow; a ratio comparator that pulls the gate up when the sense side carries 1.1 times the other gave 4.4 % at tt and 4.85 % at ff_hot in its own decks, but its on-off action stopped the trim-search transient of the whole IP at tt (timestep too small), so it was not kept. The row stays open in signoff/pending.
 - A supply that rose while the output regulated switched the output off (code 8 at tt, 1.8 to 3.6 V in 10 us at 0.1 mA). The kn timer let MPU pull the gate up with about 19 uA against 1 to 2 uA of amplifier drive, the pass device turned off and the start-up mute then restarted the loop. The same step on a reduced deck under build/ (rail_core with tap 8 held on, no trim logic, the line_step waveform at tt and 0.1 mA) took VOUT to -1212 mV from its settled value. With MPU's gate simply tied to VDD the same deck gave +102 and -117 mV on the 10 us edges and +204 and -308 mV on the 1 us edges. The timer (MK at 0.25 uA, CKN) is gone. MK is now one ib unit that holds kn at VDD whenever ib flows, a 0.3u/100u PMOS (MKD) pulls kn low only while ib is absent, and MPU is halved to 2u/1u. MPU therefore holds the pass device off while the amplifier is unbiased and stays off (kn within 50 mV of VDD) through every supply and load edge of the line_step waveform. Note that MKD is weak against the well capacitance of kn, so during a 10 us ramp kn trails VDD by only 0.3 V until ib flows (reduced deck, ff_hot), and MPU holds the gate only weakly there. The feed-forward through CP1 and CP2 lifts the gate with the ramp in that interval.
 - Without the timer the supply edges still moved the output by up to 300 mV at 0.1 mA. At light load the pass device works in weak inversion, so a gate that lags the supply by 8 mV raises its current by a third, and VOUT simply follows VDD until the loop reacts. The gate was in fact tracking VDD to within 30 mV, and the loop (185 kHz crossover at no load, tail 1 uA) could not do better within a 1 us edge. A larger tail alone raises the crossover past the no-load output pole, so three changes were made together. The bleed is cut from 12 to 4 rppd units (19 to 58 uA), which moves the no-load pole to about 1.5 MHz, the tail goes from 1 to 3 ib units, and CP1 and CP2 (7 pF in all, p1 to VSS) feed the supply's slope forward. A rising VDD draws C·dV/dt through the diode MP1, which MP1O copies into the gate, and a falling VDD cuts MP1's current, which removes the pull-up. On the reduced deck this gives +21 to +37 mV and -26 to -97 mV at tt and 0.1 mA, and the loop's crossover at no load with 100 pF external rises to 430 to 450 kHz, with 57 degrees at tt (6 pF of feed-forward) and 53 degrees at ff_hot (7 pF), from a Middlebrook probe on the reduced deck. The bleed and the tail add an estimated 45 uA of quiescent current.
