@@ -125,7 +125,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/cuneo_ra
 
     signoff sim signoff/cuneo_rail.toml model --corner tt -j 1 --out build/run/model
 
-`.ci/run` installs what the build uses, calls `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. On 8 cores the whole run took 1797 s (30 minutes less 3 s) on a clean clone of 6270e96 with an empty HOME: 34 s for the set-up, build and tests, 1739 s for the sign-off of the whole IP (1529 s of rows and 209 s of the four planted faults) and 24 s for that of the drawn core. Most of the time goes into the accuracy bench's 60 mismatch runs. A second run on a clean clone of 31310ad, whose changes after 6270e96 are documents and the model records' typed figures, took 1811 s and printed the same 352 figures. CI's margin to 30 minutes is therefore nil, and a slower or busier machine will take longer.
+`.ci/run` installs what the build uses, calls `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. On 8 cores the whole run took 1797 s (30 minutes less 3 s) on a clean clone of 6270e96 with an empty HOME: 34 s for the set-up, build and tests, 1739 s for the sign-off of the whole IP (1529 s of rows and 209 s of the four planted faults) and 24 s for that of the drawn core. Most of the time goes into the accuracy bench's 60 mismatch runs. Two more runs, on clean clones of 31310ad and aa8ebbb, whose changes after 6270e96 are documents, the model records' typed figures and the CTAT schematic's text labels, took 1811 s and 1983 s and printed the same 352 figures. Only the first of the three ran within the 30 minutes that CI aims at, so a run can take a few minutes over on this machine, and a slower or busier one will take longer.
 
 ## Sources
 
