@@ -147,9 +147,19 @@ def ladder_pieces():
     return unit, pieces[0], pieces[1:-1], pieces[-1]
 
 
+def feedforward_side():
+    """Side of the square feed-forward capacitor in um, from the generated schematic."""
+    with open(SCHEMATIC) as sheet:
+        sides = re.findall(r"\{name=CFF model=cap_cmim w=([0-9.]+)e-6 l=([0-9.]+)e-6 ", sheet.read())
+    if len(sides) != 1 or sides[0][0] != sides[0][1]:
+        raise SystemExit(f"{SCHEMATIC}: expected one square CFF, found {sides}")
+    return float(sides[0][0])
+
+
 def draw_trim_ladder(layout):
     cell = layout.create_cell("trim_ladder")
     unit_length, vout_end, graded, vss_end = ladder_pieces()
+    side = feedforward_side()
     unit_pitch, slot_pitch = 2.0, 3.6
     unit_x0, tap_piece_x0 = 6.6, 14.4
     y_switch, y_long, y_graded, y_unit = 4.6, 3.8, 10.6, 24.0
@@ -293,8 +303,8 @@ def draw_trim_ladder(layout):
 
     # place the feed-forward capacitor over the unit row
     # It is centred on the row so that it covers R1 and R2 units alike.
-    cap_x, cap_y = (unit_x(-1) + unit_x(31) + 1.0) / 2 - 16.0, y_graded + 6.4
-    place(cell, "cmim", {"w": "32u", "l": "32u"}, cap_x, cap_y)
+    cap_x, cap_y = (unit_x(-1) + unit_x(31) + 1.0 - side) / 2, y_graded + 6.4
+    place(cell, "cmim", {"w": "%gu" % side, "l": "%gu" % side}, cap_x, cap_y)
 
     # bring sense to the bottom plate
     rect(cell, METAL2, 2.8, y_switch + 0.1, 3.6, cap_y + 0.6)
@@ -306,10 +316,11 @@ def draw_trim_ladder(layout):
     vout_x, vout_y = unit_x(r1_position[1]) + 0.5, top_r1 + 2.9
     stub(cell, vout_x, top_head, vout_y)
     place(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
-                              "vt1_columns": 1, "vt1_rows": 1}, cap_x + 33.5, vout_y - 0.25)
-    rect(cell, METAL2, cap_x + 33.15, vout_y - 0.55, vout_x, vout_y + 0.05)
+                              "vt1_columns": 1, "vt1_rows": 1}, cap_x + side + 1.5, vout_y - 0.25)
+    rect(cell, METAL2, cap_x + side + 1.15, vout_y - 0.55, vout_x, vout_y + 0.05)
     # Keep the stub past the plate's top edge and the via's pad, so that a shorter unit row leaves no notch.
-    rect(cell, TOPMETAL1, cap_x + 30.0, min(cap_y + 30.0, vout_y - 1.5), cap_x + 34.32, max(vout_y + 0.57, cap_y + 32.57))
+    rect(cell, TOPMETAL1, cap_x + side - 2.0, min(cap_y + side - 2.0, vout_y - 1.5), cap_x + side + 2.32,
+         max(vout_y + 0.57, cap_y + side + 0.57))
 
     # label the ports
     label(cell, "vout", vout_x - 0.6, vout_y - 0.6, vout_x + 0.6, vout_y + 0.6)

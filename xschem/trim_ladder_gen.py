@@ -120,7 +120,7 @@ def build(args):
     sheet.add(f"C {{sg13g2_pr/cap_cmim.sym}} -200 200 0 0 {{name=CFF model=cap_cmim w={args.feedforward_side}e-6 l={args.feedforward_side}e-6 spiceprefix=X m=1}}")
     sheet.label(-200, 170, "vout")
     sheet.label(-200, 230, "sense")
-    sheet.text(-180, 240, "lead pair near crossover, zero about 1.2 MHz")
+    sheet.text(-180, 240, "lead between the no-load and 5 mA crossovers, zero near 0.7 MHz")
     return "\n".join(sheet.lines) + "\n", taps
 
 
@@ -142,7 +142,9 @@ def main():
     parser.add_argument("--unit-length", type=float, default=UNIT_LENGTH_UM, help="rppd unit length, um")
     parser.add_argument("--sense-width", type=float, default=2.0, help="um")
     parser.add_argument("--force-width", type=float, default=4.0, help="um")
-    parser.add_argument("--feedforward-side", type=float, default=32.0, help="um, about 1.5 pF")
+    # A larger CFF lifts the phase margin at no load and lowers it at 5 mA, where the
+    # crossover lies past the lead. 41 um balances the two at ff and -40 C.
+    parser.add_argument("--feedforward-side", type=float, default=41.0, help="um, about 2.5 pF")
     parser.add_argument("--output", default=str(Path(__file__).with_name("trim_ladder.sch")))
     args = parser.parse_args()
     text, taps = build(args)
