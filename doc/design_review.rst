@@ -232,7 +232,7 @@ in cases that the benches do not hold (RV8 to RV11). The plan's second phase was
 reviewed by reading and checked against the netlists (LR1 to LR5). Each case below was
 reproduced or recomputed.
 
-Only LR5 is fixed. The other rows are open and belong to later work: the large-signal
+LR5 and XR1, from the loop bench at a crossing, are fixed. The other rows are open and belong to later work: the large-signal
 drive and protection work, the 0.9 V level and the noise stretch row. Their Covered by
 column names the bench that must cover each once that work lands, and a bench that does
 not exist yet says so. Until the noise work, the noise bench still prints its figure at
@@ -360,3 +360,8 @@ tt as before, as a stretch row that gates nothing.
        samples; core at every corner (signoff/rail_core.toml);
        tests/test_device_list.py, which fails on any device outside the
        specification's list in the product netlists.
+   * - XR1
+     - ff, 3.6 V, -40 C, code 0, no load, 100 pF external: 43.3 degrees extracted.
+     - low
+     - Fixed. CFF grown to 41 um a side, balancing the no-load and 5 mA margins.
+     - phase_margin_ff_cold and phase_margin_schematic_ff_cold; loop at the crossings.

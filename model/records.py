@@ -143,16 +143,16 @@ def main():
               for label, rejection, low, middle, high, at in rows]
     lines += ["", "The loop, the output pole and the ripple share follow the load through the pass device's current, "
               "fitted at 0.1 and 5 mA. In the model bench's AC runs at tt (`signoff sim signoff/cuneo_rail.toml model "
-              "--corner tt`) the transistors give a PSRR at 100 kHz of 25.15 dB at 0.1 mA and 27.55 dB at 5 mA.", "",
+              "--corner tt`) the transistors give a PSRR at 100 kHz of 25.34 dB at 0.1 mA and 27.66 dB at 5 mA.", "",
               "The model holds its output impedance at rout below its loop pole at every load, while the transistors give "
               "1.476 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 13.7 dB low at low frequency. At 5 mA "
-              "it misses the notch that the transistors' ripple shows near 1 MHz by up to 18.5 dB, and its DC line is "
+              "it misses the notch that the transistors' ripple shows near 1 MHz by up to 16.6 dB, and its DC line is "
               "the same at every load.", "",
              "## Load step", "",
              "The load steps from 0.5 to 5 mA and back with 2 us edges, as in the load_step bench.", "",
              "| External capacitance | Undershoot |", "|---|---|"]
     lines += [f"| {cap * 1e12:g} pF | {drop * 1e3:.2f} mV |" for cap, drop in steps]
-    lines += ["", "The load_step row gives 36.14 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml "
+    lines += ["", "The load_step row gives 34.03 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml "
               "load_step --corner tt`).", "",
              "## Output at every code over temperature", "",
              "![VOUT at every code (model)](model_codes.png)", "",

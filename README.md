@@ -160,7 +160,7 @@ A DC solve of the whole IP often leaves the working branch at the start-up paths
 
 Each trim code needs its own power-up for the locked trim rows, because a DC solve seldom flips the level shifters' latches. The trim bench therefore applies each code before the supply comes up, as strapped pins are, and reads VOUT at the end of the power-up. The trim_stepped bench drives the codes from 0 to 15 through the pins while the part runs, as a tester does, and reads each code's settled output. The trim search starts at code 8, jumps by the nominal step and walks until the nearest code tried has both neighbours tried. The accuracy, regulation and TC benches then hold that code and read VOUT from one transient for each temperature, which powers up at 3.6 V, steps the supply down to 3.3 and 1.6 V and the load between 0 and 5 mA, and fails if VOUT still moves by more than 0.1 mV at the end of a dwell. Supply steps in both directions are the line_step bench's matter. It holds the output at 1.6 V with its load, fails unless VOUT is within 1 % of its operating point before the first edge, then steps the supply to 3.6 V and back in 10 us and from 2.35 to 2.85 V and back in 1 us. The VCO load is a current that falls away below 0.3 V, and its decoupling is the external capacitance. VDD and DVDD each have their pad and 10 pF of local decoupling.
 
-The loop gain is measured by Middlebrook's double injection in cuneo_rail_open, between the pass device's drain (vout) and the feedback input (fb). The loop bench runs on the extracted core, and loop_schematic runs the same deck on the core's schematic for phase_margin_schematic. The tc and iq rows are judged on the schematic too, so those benches take rail_core_schematic, a copy of the core's schematic under its own name that the Makefile writes, while the other benches of the whole IP take the extracted rail_core.
+The loop gain is measured by Middlebrook's double injection in cuneo_rail_open, between the pass device's drain (vout) and the feedback input (fb). The loop bench runs on the extracted core, and loop_schematic runs the same deck on the core's schematic for phase_margin_schematic. The project's rows phase_margin_ff_cold and phase_margin_schematic_ff_cold run both benches once more at ff_hot's corner at -40 C, where the loop crosses highest. The tc and iq rows are judged on the schematic too, so those benches take rail_core_schematic, a copy of the core's schematic under its own name that the Makefile writes, while the other benches of the whole IP take the extracted rail_core.
 
 Noise is estimated with .noise at 5 mA from 10 Hz to 100 kHz. ngspice has no periodic noise analysis, and the trim logic is static in use. ngspice's per-instance totals are wrong for the kit's compiled devices, so the bench ranks every device by the root-sum-square of its own noise sources and fails unless the ranking adds up to the total.
 
@@ -218,7 +218,7 @@ The pass device's gm goes as its current to 0.546, 0.577 and 0.554, close to the
 
 The ripple fit shares the PSRR pole (68.31, 67.39 and 66.83 kHz) and the feedthrough (0.586, 0.595 and 0.552) between the loads, and the ripple share falls with the current as its power 0.515, 0.386 and 2.243. At 5 mA the fit misses the notch that the transistors show near 1 MHz by up to 18.50, 5.82 and 12.62 dB, and at 0.1 mA it is within 5.37, 5.66 and 6.20 dB. PSRR at 100 kHz is 29.45, 24.17 and 29.98 dB in the model against the transistors' 27.55, 22.90 and 28.41 dB at 5 mA, and 23.69, 22.57 and 23.08 dB against 25.15, 23.86 and 25.43 dB at 0.1 mA. The model's DC slope against VDD is the line of the two supplies at every load (-49.37, -51.37 and -45.43 dB). The transistors' small-signal ripple at 10 Hz is -52.67, -38.26 and -43.59 dB at 5 mA and -51.02, -59.68 and -40.61 dB at 0.1 mA, because the DC points are at 2.5 mA and 0.2 V apart and the line itself moves with the load.
 
-Because the loop gain and the pass device's curve follow the current in a transient as well, a 0.5 to 5 mA load step with 2 us edges undershoots by 36.02 mV in the model with the typical set (`make model_records`), against 36.14 mV on the transistors at tt.
+Because the loop gain and the pass device's curve follow the current in a transient as well, a 0.5 to 5 mA load step with 2 us edges undershoots by 34.97 mV in the model with the typical set (`make model_records`), against 34.03 mV on the transistors at tt.
 
 ### Agreement with the transistors
 

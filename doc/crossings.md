@@ -37,6 +37,20 @@ Bench psrr: supply rejection at 100 kHz with 5 mA, at 1.8, 2.5 and 3.6 V, from a
 | tt_rc_wcs | 1.1873 V | 25.48 dB | 26.40 dB | 27.31 dB | met |
 | tt_rc_bcs | 1.1964 V | 26.37 dB | 27.35 dB | 28.26 dB | met |
 
+## Regulation loop
+
+Bench loop: the loop gain by Middlebrook's double injection between vout and fb, on the whole IP with the extracted core, at codes 0, 8 and 15 with 0 and 100 pF external, from an operating point that must regulate with the whole load. Rows phase_margin and phase_margin_schematic (at least 45 degrees). Each figure is the least over the three codes and both capacitances, and at every crossing that is code 0 with 100 pF. The runs were made on commit 395ce52, `signoff sim benches/crossings.toml loop --corner NAME`. ff_cold_high is the same corner as ff_hot at -40 C, which the sign-off holds in its rows phase_margin_ff_cold and phase_margin_schematic_ff_cold, and its figures come from `signoff sim signoff/cuneo_rail.toml loop loop_schematic`. The least margin of all is at ff_cold_high, where the loop crosses highest (560 kHz with no load and 4.71 MHz at 5 mA), and the feed-forward capacitor is sized so that the no-load and 5 mA cases there come out alike.
+
+| Corner | No load | 0.1 mA | 5 mA | Result |
+|---|---|---|---|---|
+| ss_cold_high | 50.44 deg | 53.78 deg | 48.84 deg | met |
+| ff_hot_low | 54.10 deg | 60.85 deg | 54.54 deg | met |
+| ff_cold_high | 46.08 deg | 49.42 deg | 46.43 deg | met |
+| ff_cold_high, schematic | 46.62 deg | 49.97 deg | 46.33 deg | met |
+| ss_hot_low | 56.01 deg | 62.55 deg | 57.37 deg | met |
+| tt_rc_wcs | 52.01 deg | 57.21 deg | 50.54 deg | met |
+| tt_rc_bcs | 48.70 deg | 53.23 deg | 48.37 deg | met |
+
 ## Trim ladder, level shifters and trim logic
 
 Bench trim, which powers up at each code (benches/trim.py), was run again at the six crossings with the threshold-referenced CTAT generator and the final ladder (18.2 mV steps from code 0 to code 3, 15.3 mV to code 4, 13.5 mV from code 4 to code 8, 15 mV from code 11 to code 12 and 18.97 mV for the other steps above code 8), `signoff sim benches/crossings.toml trim --corner NAME`. Rows trim_step (12 to 20 mV), trim_span_down and trim_span_up (at least 10 %). The output at code 8 now follows the threshold's process shift, from 1.132 V at ff_cold_high to 1.251 V at ss_cold_high. The largest step is the one from code 0 to code 1 at ss_hot_low, 19.79 mV. With 18.6 mV graded there it was 20.13 mV, above the row, so the three coarse steps are 18.2 mV now. The smallest step is 12.83 mV, a fine step at ff_cold_high, and the smallest span 10.19 % below code 8 at ss_cold_high.
@@ -71,4 +85,4 @@ Bench dvdd_loss (benches/dvdd_loss.py) at ff_hot_low, on commit 8013c94. The ben
 
 ## Not run at the crossings
 
-The start-up, loop, load-step, line-step and accuracy benches of the whole IP were not run at these corners. Each takes many minutes on the extracted core, and the blocks' shortest benches above were taken instead.
+The start-up, load-step, line-step and accuracy benches of the whole IP were not run at these corners. Each takes many minutes on the extracted core, and the blocks' shortest benches above were taken instead.

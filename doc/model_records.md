@@ -8,12 +8,12 @@ These records come from the behavioural model with the typical parameter set (mo
 
 | Load | PSRR at 100 kHz | Zout at 10 Hz | Zout at 100 kHz | Largest Zout | at |
 |---|---|---|---|---|---|
-| 0.1 mA | 23.68 dB | 0.306 ohm | 49.527 ohm | 523.01 ohm | 1.26 MHz |
-| 5 mA | 29.25 dB | 0.306 ohm | 1.244 ohm | 80.66 ohm | 7.94 MHz |
+| 0.1 mA | 23.87 dB | 0.306 ohm | 48.113 ohm | 513.75 ohm | 1.26 MHz |
+| 5 mA | 29.70 dB | 0.306 ohm | 1.153 ohm | 84.08 ohm | 8.91 MHz |
 
-The loop, the output pole and the ripple share follow the load through the pass device's current, fitted at 0.1 and 5 mA. In the model bench's AC runs at tt (`signoff sim signoff/cuneo_rail.toml model --corner tt`) the transistors give a PSRR at 100 kHz of 25.15 dB at 0.1 mA and 27.55 dB at 5 mA.
+The loop, the output pole and the ripple share follow the load through the pass device's current, fitted at 0.1 and 5 mA. In the model bench's AC runs at tt (`signoff sim signoff/cuneo_rail.toml model --corner tt`) the transistors give a PSRR at 100 kHz of 25.34 dB at 0.1 mA and 27.66 dB at 5 mA.
 
-The model holds its output impedance at rout below its loop pole at every load, while the transistors give 1.476 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 13.7 dB low at low frequency. At 5 mA it misses the notch that the transistors' ripple shows near 1 MHz by up to 18.5 dB, and its DC line is the same at every load.
+The model holds its output impedance at rout below its loop pole at every load, while the transistors give 1.476 ohm at 10 Hz and 0.1 mA, so at light load the model is up to 13.7 dB low at low frequency. At 5 mA it misses the notch that the transistors' ripple shows near 1 MHz by up to 16.6 dB, and its DC line is the same at every load.
 
 ## Load step
 
@@ -21,10 +21,10 @@ The load steps from 0.5 to 5 mA and back with 2 us edges, as in the load_step be
 
 | External capacitance | Undershoot |
 |---|---|
-| 0 pF | 36.02 mV |
-| 100 pF | 37.81 mV |
+| 0 pF | 34.97 mV |
+| 100 pF | 36.67 mV |
 
-The load_step row gives 36.14 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`).
+The load_step row gives 34.03 mV for the transistors at tt (`signoff sim signoff/cuneo_rail.toml load_step --corner tt`).
 
 ## Output at every code over temperature
 
