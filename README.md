@@ -43,7 +43,7 @@ In the product vout and fb are one net, joined by a short strap where the two pi
 | DVDD | supply | 1.08 to 1.32 V | Supply of the trim inputs and the trim logic |
 | VSS | ground | 0 V | Ground and substrate |
 | VOUT | output | 1.20 V, 0 to 5 mA | Regulated output with 200 pF on chip. At most 100 pF of external capacitance may be added. |
-| TRIM[3:0] | input | DVDD | Trim code. Code 8 is the default. Each code moves VOUT by about 17 to 18 mV. |
+| TRIM[3:0] | input | DVDD | Trim code. Code 8 is the default. Each code moves VOUT by 13 to 19.4 mV. |
 | RST_N | input | DVDD | Low holds code 8 whatever TRIM is. DVDD absent gives code 8 too. |
 
 ## Results
