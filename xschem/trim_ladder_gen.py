@@ -143,7 +143,7 @@ def main():
     parser.add_argument("--sense-width", type=float, default=2.0, help="um")
     parser.add_argument("--force-width", type=float, default=4.0, help="um")
     # A larger CFF lifts the phase margin at no load and lowers it at 5 mA, where the
-    # crossover lies past the lead. 41 um balances the two at ff and -40 C.
+    # crossover lies above the phase lead. 41 um balances the two at ff and -40 C.
     parser.add_argument("--feedforward-side", type=float, default=41.0, help="um, about 2.5 pF")
     parser.add_argument("--output", default=str(Path(__file__).with_name("trim_ladder.sch")))
     args = parser.parse_args()
