@@ -131,10 +131,9 @@ def draw_pass_device(layout):
     return cell
 
 
-def ladder_pieces():
-    """(unit length, vout end piece, tap pieces, vss end piece) in um, from the generated schematic."""
-    with open(SCHEMATIC) as sheet:
-        lengths = [float(length) for length in re.findall(r"\{name=R\d+ w=1e-6 l=([0-9.]+)e-6 model=rppd", sheet.read())]
+def ladder_pieces(sheet):
+    """(unit length, vout end piece, tap pieces, vss end piece) in um, from the generated schematic's text."""
+    lengths = [float(length) for length in re.findall(r"\{name=R\d+ w=1e-6 l=([0-9.]+)e-6 model=rppd", sheet)]
     if not lengths:
         raise SystemExit(f"{SCHEMATIC}: no rppd pieces found")
     unit = max(set(lengths), key=lengths.count)
@@ -147,10 +146,9 @@ def ladder_pieces():
     return unit, pieces[0], pieces[1:-1], pieces[-1]
 
 
-def feedforward_side():
-    """Side of the square feed-forward capacitor in um, from the generated schematic."""
-    with open(SCHEMATIC) as sheet:
-        sides = re.findall(r"\{name=CFF model=cap_cmim w=([0-9.]+)e-6 l=([0-9.]+)e-6 ", sheet.read())
+def feedforward_side(sheet):
+    """Side of the square feed-forward capacitor in um, from the generated schematic's text."""
+    sides = re.findall(r"\{name=CFF model=cap_cmim w=([0-9.]+)e-6 l=([0-9.]+)e-6 ", sheet)
     if len(sides) != 1 or sides[0][0] != sides[0][1]:
         raise SystemExit(f"{SCHEMATIC}: expected one square CFF, found {sides}")
     return float(sides[0][0])
@@ -158,8 +156,10 @@ def feedforward_side():
 
 def draw_trim_ladder(layout):
     cell = layout.create_cell("trim_ladder")
-    unit_length, vout_end, graded, vss_end = ladder_pieces()
-    side = feedforward_side()
+    with open(SCHEMATIC) as file:
+        sheet = file.read()
+    unit_length, vout_end, graded, vss_end = ladder_pieces(sheet)
+    side = feedforward_side(sheet)
     unit_pitch, slot_pitch = 2.0, 3.6
     unit_x0, tap_piece_x0 = 6.6, 14.4
     y_switch, y_long, y_graded, y_unit = 4.6, 3.8, 10.6, 24.0
