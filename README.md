@@ -127,7 +127,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/cuneo_ra
 
     signoff sim signoff/cuneo_rail.toml model --corner tt -j 1 --out build/run/model
 
-`.ci/run` installs what the build uses, calls `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. On 8 cores the whole run took 3014 s on a clean clone of bb96605 with an empty HOME: 57 s for the set-up, build and tests, 2915 s for the sign-off of the whole IP (2584 s of rows and 330 s of the four planted faults) and 42 s for that of the drawn core. Most of the time goes into the accuracy bench's 60 mismatch runs, each of about 150 to 240 s in that run. The same configuration took 1797 s on a clean clone of 6270e96 in an earlier session, before the two rows of the loop at -40 C, whose six runs took 639 s of one core's time. Run side by side on this machine, two trimmed samples at tt took 189 s on e47e074, whose circuit is that of 6270e96, and 194 s on bb96605 (`signoff sim signoff/cuneo_rail.toml trimmed --corner tt --samples 2 -j 2`), so the change to the circuit does not slow the runs, and the rest of the difference lies in the machine that ran them. A second run, on a clean clone of 55afb2a, whose changes after bb96605 are documents, a comment and the layout script's reading of the schematic (the same GDS), took 2708 s and printed the same 388 figures. Both runs are well over the 30 minutes that CI aims at.
+`.ci/run` installs what the build uses, calls `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. On 8 cores the whole run took 3014 s on a clean clone of bb96605 with an empty HOME: 57 s for the set-up, build and tests, 2915 s for the sign-off of the whole IP (2584 s of rows and 330 s of the four planted faults) and 42 s for that of the drawn core. Most of the time goes into the accuracy bench's 60 mismatch runs, each of about 150 to 240 s in that run. The same configuration took 1797 s on a clean clone of 6270e96 in an earlier session, before the two rows of the loop at -40 C, whose six runs took 639 s of one core's time. Run side by side on this machine, two trimmed samples at tt took 189 s on e47e074, whose circuit is that of 6270e96, and 194 s on bb96605 (`signoff sim signoff/cuneo_rail.toml trimmed --corner tt --samples 2 -j 2`), so the change to the circuit does not slow the runs, and the rest of the difference lies in the machine that ran them. A second run, on a clean clone of 55afb2a, whose changes after bb96605 are documents, a comment and the layout script's reading of the schematic (the same GDS), took 2708 s and printed the same 386 figures. Both runs are well over the 30 minutes that CI aims at.
 
 ## Sources
 
